@@ -1,0 +1,37 @@
+# ------------------------------------------------------------------------------
+# Makefile   build, test and sign-off of leeward-drive
+# ------------------------------------------------------------------------------
+
+PYTHON ?= python3
+CONFIG := signoff/leeward.toml
+BENCHES_TT := edges dcd eye eye_fast ring function
+
+.PHONY: all build test tt signoff clean
+
+all: build
+
+include sizing/sizing.mk
+include rtl/rtl.mk
+
+# ------------------------------------------------------------------------------
+# Build from source
+# ------------------------------------------------------------------------------
+
+build: sizing rtl
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+test: build
+	$(PYTHON) -m pytest -q tests
+
+# whole circuit at the typical corner, schematic, every bench
+tt: build
+	@for bench in $(BENCHES_TT); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+
+signoff: build
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

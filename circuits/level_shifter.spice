@@ -1,0 +1,30 @@
+* ------------------------------------------------------------------------------
+* level_shifter.spice   contention-reduced 1.2 V to 3.3 V level shifter
+* ------------------------------------------------------------------------------
+* out follows inp and out_n follows inn. Each cross-coupled pMOS pulls up through
+* a limiter pMOS gated by the same side's input, so the pull-up that a turning-on
+* NMOS fights sees VSG = VDDH - VDDL instead of VDDH. Each output falls on its own
+* NMOS and rises only after the other side has fallen, and the output stage uses
+* the rising edges alone.
+
+.subckt level_shifter inp inn out out_n vddh vss
+
+* pull-downs, gate drive from VDDL
+Xn_outn out_n inp vss vss sg13_hv_nmos w=30u l=0.45u ng=10 $ beats the stack at ss_cold, 1.08 V gate drive
+Xn_out  out   inn vss vss sg13_hv_nmos w=30u l=0.45u ng=10 $ mirror of Xn_outn
+
+* cross-coupled pull-ups
+Xp_outn mid_n out   vddh vddh sg13_hv_pmos w=8u l=0.40u ng=2 $ with the limiter, 300 ps rise into 30 fF at tt
+Xp_out  mid   out_n vddh vddh sg13_hv_pmos w=8u l=0.40u ng=2 $ mirror of Xp_outn
+
+* limiters
+Xl_outn out_n inp mid_n vddh sg13_hv_pmos w=8u l=0.40u ng=2 $ equal to the pull-up, halves the fight current
+Xl_out  out   inn mid   vddh sg13_hv_pmos w=8u l=0.40u ng=2 $ mirror of Xl_outn
+
+* estimated wire load
+Cw_out  out   vss 4f
+Cw_outn out_n vss 4f
+Cw_mid  mid   vss 1f
+Cw_midn mid_n vss 1f
+
+.ends level_shifter

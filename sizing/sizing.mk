@@ -1,0 +1,20 @@
+# ------------------------------------------------------------------------------
+# sizing.mk   device tables and output chain sizing
+# ------------------------------------------------------------------------------
+
+SIZING_ROOT   := $(patsubst %/sizing/sizing.mk,%,$(abspath $(lastword $(MAKEFILE_LIST))))
+SIZING_BUILD  ?= build/sizing
+SIZING_CORNER ?= tt
+SIZING_TEMP   ?= 25
+SIZING_VDDH   ?= 3.3
+SIZING_VDDL   ?= 1.2
+SIZING_EDGE   ?= 200e-12
+SIZING_PYTHON ?= python3
+
+SIZING_RUN := PYTHONPATH=$(SIZING_ROOT) $(SIZING_PYTHON) -m
+
+.PHONY: sizing
+sizing:
+	$(SIZING_RUN) sizing.tables --corner $(SIZING_CORNER) --temp $(SIZING_TEMP) \
+	    --vddh $(SIZING_VDDH) --vddl $(SIZING_VDDL) --out $(SIZING_BUILD)
+	$(SIZING_RUN) sizing.chain --corner $(SIZING_CORNER) --edge $(SIZING_EDGE) --tables $(SIZING_BUILD)
