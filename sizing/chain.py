@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# chain.py   self-loading sizing of the hv output chain
+# chain.py   self-loading sizing of the split-gate output stage
 # ------------------------------------------------------------------------------
 
 import argparse
@@ -17,7 +17,15 @@ PASS_LIMIT   = 10000
 STAGE_LIMIT  = 6
 FINGER_MAX   = 5.0
 FINGER_GRID  = 0.05
-DEVICES      = ("sg13_hv_nmos", "sg13_hv_pmos")
+WIDTH_MIN    = 0.30
+FIRST_LOAD   = 15e-15
+
+# Untimed devices get their full need. The final pMOS turns off through three stages
+# against two for the NMOS turn-on, and a half share left both on for 0.7 ns.
+SHARE        = 1.0
+DEVICES      = {"n": "sg13_hv_nmos", "p": "sg13_hv_pmos"}
+ORDER        = ("Xp1_n", "Xp1_p", "Xp2_n", "Xp2_p", "Xp3_n", "Xp3_p",
+                "Xn1_n", "Xn1_p", "Xn2_n", "Xn2_p", "Xf_p", "Xf_n")
 
 
 class SizingError(RuntimeError):
@@ -27,6 +35,56 @@ class SizingError(RuntimeError):
 def bandwidth(edge):
     # a single pole's 20-80% time is tau ln 4
     return math.log(4) / (2 * math.pi * edge)
+
+
+# ------------------------------------------------------------------------------
+# Device figures from the tables
+# ------------------------------------------------------------------------------
+
+@dataclass(frozen=True)
+class Figures:
+    gm_per_um:     float
+    cdd_on:        float
+    cdd_on_fixed:  float = 0.0
+    cdd_off:       float = 0.0
+    cdd_off_fixed: float = 0.0
+    cgg:           float = 0.0
+    cgg_fixed:     float = 0.0
+    length:        float = math.nan
+    vdd:           float = math.nan
+
+
+def figures_from(table, meta):
+    vdd = meta["vdd_V"]
+    vgs = table["vgs_V"]
+    if abs(vgs[0]) > 1e-9 or abs(vgs[-1] - vdd) > 1e-6:
+        raise SizingError(f"{meta['device']} table does not span 0 to {vdd} V")
+    on, off = -1, 0
+    if table["id_A_per_um"][on] <= 0 or table["gm_S_per_um"][on] <= 0:
+        raise SizingError(f"no on-state drive in the {meta['device']} table")
+
+    # gate charge over the full swing
+    def mean(values):
+        return float(np.trapezoid(values, vgs) / vdd)
+
+    return Figures(
+        gm_per_um=float(table["gm_S_per_um"][on]),
+        cdd_on=float(table["cdd_F_per_um"][on]),
+        cdd_on_fixed=max(0.0, float(table["cdd_fixed_F"][on])),
+        cdd_off=float(table["cdd_F_per_um"][off]),
+        cdd_off_fixed=max(0.0, float(table["cdd_fixed_F"][off])),
+        cgg=mean(table["cgg_F_per_um"]),
+        cgg_fixed=max(0.0, mean(table["cgg_fixed_F"])),
+        length=meta["l_um"],
+        vdd=vdd,
+    )
+
+
+def figures_pair(nmos, pmos):
+    pair = {"n": figures_from(*nmos), "p": figures_from(*pmos)}
+    if pair["n"].vdd != pair["p"].vdd:
+        raise SizingError(f"tables disagree on vdd: {pair['n'].vdd} and {pair['p'].vdd}")
+    return pair
 
 
 # ------------------------------------------------------------------------------
@@ -43,179 +101,206 @@ class Settled:
     history:  list = field(repr=False)
 
 
-def settle(load, frequency, gm_per_um, cdd_per_um, cdd_fixed=0.0, tolerance=TOLERANCE, limit=PASS_LIMIT):
-    figures = (load, frequency, gm_per_um, cdd_per_um, cdd_fixed)
-    if not all(math.isfinite(value) for value in figures):
-        raise SizingError(f"non-finite sizing input {figures}")
-    if load < 0 or frequency <= 0 or gm_per_um <= 0 or cdd_per_um < 0 or cdd_fixed < 0:
-        raise SizingError(f"sizing input out of range {figures}")
-
-    omega = 2 * math.pi * frequency
-    gain = omega * cdd_per_um / gm_per_um
-    if gain >= 1:
-        raise SizingError(f"self-loading cannot converge, 2 pi f Cdd/gm = {gain:.4f}")
+def settle_stage(load, frequency, devices, shares, tolerance=TOLERANCE, limit=PASS_LIMIT):
+    # every device is sized for its own edge, its partner sits off on the same node
+    if len(devices) != len(shares) or not devices:
+        raise SizingError("one share per device is needed")
+    for figures, share in zip(devices, shares):
+        values = (load, frequency, figures.gm_per_um, figures.cdd_on, figures.cdd_on_fixed,
+                  figures.cdd_off, figures.cdd_off_fixed, share)
+        if not all(math.isfinite(value) for value in values):
+            raise SizingError(f"non-finite sizing input {values}")
+        if (load < 0 or frequency <= 0 or figures.gm_per_um <= 0 or not share > 0
+                or min(figures.cdd_on, figures.cdd_on_fixed, figures.cdd_off, figures.cdd_off_fixed) < 0):
+            raise SizingError(f"sizing input out of range {values}")
     if limit < 1:
         raise SizingError(f"pass limit {limit} is below one")
 
-    cdd = 0.0
-    gm = omega * (load + cdd)
+    omega = 2 * math.pi * frequency
+    count = len(devices)
+    scale = np.array([share / figures.gm_per_um for figures, share in zip(devices, shares)])
+    slope = np.array([[figures.cdd_on if row == column else figures.cdd_off
+                       for column, figures in enumerate(devices)] for row in range(count)])
+    fixed = np.array([sum(figures.cdd_on_fixed if row == column else figures.cdd_off_fixed
+                          for column, figures in enumerate(devices)) for row in range(count)])
+    gain = float(np.max(np.abs(np.linalg.eigvals(omega * slope * scale))))
+    if gain >= 1:
+        raise SizingError(f"self-loading cannot converge, loop gain 2 pi f Cdd/gm = {gain:.4f}")
+
+    gm = np.full(count, omega * load)
     history = [gm]
     for passes in range(1, limit + 1):
-        width = gm / gm_per_um
-        cdd = cdd_fixed + width * cdd_per_um
+        width = scale * gm
+        cdd = fixed + slope @ width
         updated = omega * (load + cdd)
-        residual = abs(updated - gm) / gm
+        residual = float(np.max(np.abs(updated - gm) / gm))
         gm = updated
         history.append(gm)
         if residual < tolerance:
-            return Settled(gm, gm / gm_per_um, cdd, passes, residual, history)
+            return [Settled(float(gm[index]), float(scale[index] * gm[index]), float(cdd[index]), passes,
+                            residual, [float(step[index]) for step in history]) for index in range(count)]
     raise SizingError(f"no convergence in {limit} passes, residual {residual:.3e}")
 
 
-# ------------------------------------------------------------------------------
-# Stage figures from the tables
-# ------------------------------------------------------------------------------
-
-@dataclass
-class Figures:
-    vdd:        float
-    ratio:      float
-    gm_per_um:  float
-    cdd_per_um: float
-    cdd_fixed:  float
-    cgg_n:      float
-    cgg_p:      float
-    cgg_fixed:  float
-    heavier:    str
-
-
-def worst_edge(fall, rise):
-    # edges as (per um of wn, fixed), heavier slope wins
-    return ("fall", *fall) if fall[0] >= rise[0] else ("rise", *rise)
-
-
-def figures_from(nmos, pmos):
-    (n, n_meta), (p, p_meta) = nmos, pmos
-    vdd = n_meta["vdd_V"]
-    if p_meta["vdd_V"] != vdd:
-        raise SizingError(f"tables disagree on vdd: {vdd} and {p_meta['vdd_V']}")
-    for table in (n, p):
-        if abs(table["vgs_V"][0]) > 1e-9 or abs(table["vgs_V"][-1] - vdd) > 1e-6:
-            raise SizingError(f"table does not span 0 to {vdd} V")
-    if len(n["vgs_V"]) != len(p["vgs_V"]) or np.any(np.abs(n["vgs_V"] - p["vgs_V"]) > 1e-9):
-        raise SizingError("nMOS and pMOS tables are on different grids")
-
-    on, off = -1, 0
-    if n["id_A_per_um"][on] <= 0 or p["id_A_per_um"][on] <= 0:
-        raise SizingError("no on-state current in the tables")
-    # pMOS matched for on-current, weaker gm sets the drive
-    ratio = n["id_A_per_um"][on] / p["id_A_per_um"][on]
-    gm_per_um = min(n["gm_S_per_um"][on], ratio * p["gm_S_per_um"][on])
-
-    fall = (n["cdd_F_per_um"][on] + ratio * p["cdd_F_per_um"][off], n["cdd_fixed_F"][on] + p["cdd_fixed_F"][off])
-    rise = (n["cdd_F_per_um"][off] + ratio * p["cdd_F_per_um"][on], n["cdd_fixed_F"][off] + p["cdd_fixed_F"][on])
-    heavier, cdd_per_um, cdd_fixed = worst_edge(fall, rise)
-
-    # gate charge over the full swing
-    def mean(values):
-        return float(np.trapezoid(values, n["vgs_V"]) / vdd)
-
-    cgg_fixed = max(0.0, mean(n["cgg_fixed_F"]) + mean(p["cgg_fixed_F"]))
-    return Figures(vdd, ratio, gm_per_um, cdd_per_um, max(0.0, cdd_fixed),
-                   mean(n["cgg_F_per_um"]), mean(p["cgg_F_per_um"]), cgg_fixed, heavier)
+def settle(load, frequency, gm_per_um, cdd_per_um, cdd_fixed=0.0, tolerance=TOLERANCE, limit=PASS_LIMIT):
+    device = Figures(gm_per_um, cdd_per_um, cdd_fixed)
+    return settle_stage(load, frequency, [device], [1.0], tolerance, limit)[0]
 
 
 # ------------------------------------------------------------------------------
-# Chain
+# Stages and chains
 # ------------------------------------------------------------------------------
 
-def fingers(width, finger_max=FINGER_MAX, grid=FINGER_GRID):
-    # even finger count, finger width rounded up to the grid
+def fingers(width, finger_max=FINGER_MAX, grid=FINGER_GRID, minimum=WIDTH_MIN):
+    # one finger up to finger_max, else an even count, finger width rounded up to the grid
     if not width > 0:
         raise SizingError(f"width {width} is not positive")
-    count = 2 * math.ceil(width / (2 * finger_max))
+    width = max(width, minimum)
+    count = 1 if width <= finger_max + 1e-9 else 2 * math.ceil(width / (2 * finger_max))
     finger = math.ceil(round(width / count / grid, 9)) * grid
     return round(count * finger, 6), count
 
 
 @dataclass
 class Stage:
+    name:    str
+    timed:   str
     load:    float
-    settled: Settled
-    wn:      float
-    ng_n:    int
-    wp:      float
-    ng_p:    int
+    shares:  dict
+    settled: dict
+    widths:  dict
     cin:     float
 
 
-def size_chain(figures, load=1e-12, edge=200e-12, shifter_load=100e-15, stage_limit=STAGE_LIMIT):
-    frequency = bandwidth(edge)
+def size_stage(name, timed, load, frequency, figures, share):
+    kinds = ("n", "p")
+    shares = {kind: 1.0 if timed in (kind, "both") else share for kind in kinds}
+    settled = settle_stage(load, frequency, [figures[kind] for kind in kinds], [shares[kind] for kind in kinds])
+    settled = dict(zip(kinds, settled))
+    widths = {kind: fingers(settled[kind].width) for kind in kinds}
+    cin = sum(figures[kind].cgg_fixed + widths[kind][0] * figures[kind].cgg for kind in kinds)
+    return Stage(name, timed, load, shares, settled, widths, cin)
+
+
+def size_chain(prefix, final, load, frequency, figures, share, first_load, stage_limit=STAGE_LIMIT):
+    # backwards from the final gate, the turn-on edge alternates between pull-down and pull-up
+    timed = "n" if final == "p" else "p"
     stages = []
     while True:
-        settled = settle(load, frequency, figures.gm_per_um, figures.cdd_per_um, figures.cdd_fixed)
-        wn, ng_n = fingers(settled.width)
-        wp, ng_p = fingers(settled.width * figures.ratio)
-        cin = figures.cgg_fixed + wn * figures.cgg_n + wp * figures.cgg_p
-        stages.append(Stage(load, settled, wn, ng_n, wp, ng_p, cin))
-        if cin <= shifter_load:
+        stage = size_stage("", timed, load, frequency, figures, share)
+        stages.append(stage)
+
+        # the first stage sees a rising shifter output, so its nMOS must be the timed device
+        if stage.cin <= first_load and timed == "n":
             break
-        if cin >= load:
-            raise SizingError(f"stage input {cin * 1e15:.1f} fF is not below its load {load * 1e15:.1f} fF")
+        if stage.cin > first_load and stage.cin >= load:
+            raise SizingError(f"{prefix} chain input {stage.cin * 1e15:.1f} fF is not below its load"
+                              f" {load * 1e15:.1f} fF")
         if len(stages) >= stage_limit:
-            raise SizingError(f"load still {cin * 1e15:.1f} fF after {stage_limit} stages")
-        load = cin
+            raise SizingError(f"{prefix} chain still at {stage.cin * 1e15:.1f} fF after {stage_limit} stages")
+        load = stage.cin
+        timed = "p" if timed == "n" else "n"
+
     stages.reverse()
-    return frequency, stages
+    for number, stage in enumerate(stages, start=1):
+        stage.name = f"X{prefix}{number}"
+    return stages
+
+
+def share_first(chains, frequency, figures, share, first_load):
+    # one first stage for both shifter outputs, sized for the heavier load
+    load = max(chain[0].load for chain in chains)
+    for chain in chains:
+        first = chain[0]
+        chain[0] = size_stage(first.name, first.timed, load, frequency, figures, share)
+        if chain[0].cin > first_load:
+            raise SizingError(f"shared first stage input {chain[0].cin * 1e15:.1f} fF is above"
+                              f" {first_load * 1e15:g} fF")
+    return chains
+
+
+def size_output(figures, load=1e-12, edge=200e-12, first_load=FIRST_LOAD, share=SHARE, stage_limit=STAGE_LIMIT):
+    if not share > 0:
+        raise SizingError(f"untimed share {share} is not positive")
+    if not first_load > 0:
+        raise SizingError(f"first stage load {first_load} is not positive")
+    frequency = bandwidth(edge)
+
+    final = size_stage("Xf", "both", load, frequency, figures, share)
+    gates = {kind: figures[kind].cgg_fixed + final.widths[kind][0] * figures[kind].cgg for kind in ("n", "p")}
+    chains = [size_chain(prefix, kind, gates[kind], frequency, figures, share, first_load, stage_limit)
+              for prefix, kind in (("p", "p"), ("n", "n"))]
+    pmos_chain, nmos_chain = share_first(chains, frequency, figures, share, first_load)
+    if len(pmos_chain) % 2 != 1 or len(nmos_chain) % 2 != 0:
+        raise SizingError(f"chain parity broken: {len(pmos_chain)} pMOS and {len(nmos_chain)} nMOS stages")
+    return frequency, pmos_chain + nmos_chain + [final]
 
 
 # ------------------------------------------------------------------------------
 # Report
 # ------------------------------------------------------------------------------
 
-def report(figures, frequency, stages, meta, edge, shifter_load):
+def device_lines(stages, figures):
+    lines = {}
+    for stage in stages:
+        for kind in ("n", "p"):
+            settled = stage.settled[kind]
+            width, count = stage.widths[kind]
+            role = "timed" if stage.timed in (kind, "both") else "untimed"
+            lines[f"{stage.name}_{kind}"] = (
+                f"{stage.name}_{kind} w_um={width:.2f} ng={count} l_um={figures[kind].length:g} {role}"
+                f" share={stage.shares[kind]:g} load_fF={stage.load * 1e15:.1f} cdd_fF={settled.cdd * 1e15:.2f}"
+                f" need_mS={settled.gm * 1e3:.4f} first_mS={settled.history[0] * 1e3:.4f}"
+                f" passes={settled.passes} cin_fF={stage.cin * 1e15:.1f}")
+    extra, missing = sorted(set(lines) - set(ORDER)), sorted(set(ORDER) - set(lines))
+    if extra or missing:
+        raise SizingError(f"sized devices do not fit the netlist, extra {extra or 'none'},"
+                          f" missing {missing or 'none'}")
+    return [lines[name] for name in ORDER]
+
+
+def report(figures, frequency, stages, meta, edge, first_load, share):
     lines = [
         "# generator: sizing/chain.py",
-        f"# corner={meta.get('corner', '?')} temp_C={meta.get('temp_C', '?')} vdd_V={figures.vdd:g}"
-        f" edge_ps={edge * 1e12:g} f_GHz={frequency * 1e-9:.4f} shifter_fF={shifter_load * 1e15:g}",
-        f"# wp/wn={figures.ratio:.3f} for equal ID at |VGS|=VDD |VDS|=VDD/2",
-        f"# per um of wn: gm_mS={figures.gm_per_um * 1e3:.5f} cdd_fF={figures.cdd_per_um * 1e15:.4f}"
-        f" ({figures.heavier} edge) cdd_fixed_fF={figures.cdd_fixed * 1e15:.3f}",
-        f"# fingers: even count, at most {FINGER_MAX:g} um, {FINGER_GRID:g} um grid, l_um={meta.get('l_um', '?')}",
+        f"# corner={meta.get('corner', '?')} temp_C={meta.get('temp_C', '?')} vdd_V={figures['n'].vdd:g}"
+        f" edge_ps={edge * 1e12:g} f_GHz={frequency * 1e-9:.4f} first_fF={first_load * 1e15:g}"
+        f" untimed_share={share:g}",
     ]
-    for number, stage in enumerate(stages, start=1):
-        settled = stage.settled
-        lines.append(
-            f"stage{number} wn_um={stage.wn:.2f} ng_n={stage.ng_n} wp_um={stage.wp:.2f} ng_p={stage.ng_p}"
-            f" load_fF={stage.load * 1e15:.1f} cdd_fF={settled.cdd * 1e15:.2f}"
-            f" gm_mS={settled.gm * 1e3:.4f} first_mS={settled.history[0] * 1e3:.4f}"
-            f" passes={settled.passes} cin_fF={stage.cin * 1e15:.1f}")
+    for kind, device in DEVICES.items():
+        item = figures[kind]
+        lines.append(f"# {device} per um: gm_mS={item.gm_per_um * 1e3:.5f} cdd_on_fF={item.cdd_on * 1e15:.4f}"
+                     f" cdd_off_fF={item.cdd_off * 1e15:.4f} cgg_fF={item.cgg * 1e15:.4f}")
+    lines.append(f"# fingers: one up to {FINGER_MAX:g} um, else even, finger rounded up to {FINGER_GRID:g} um,"
+                 f" at least {WIDTH_MIN:g} um")
+    lines.extend(device_lines(stages, figures))
     return "\n".join(lines) + "\n"
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="size the hv output chain from the device tables")
+    parser = argparse.ArgumentParser(description="size the split-gate output stage from the device tables")
     parser.add_argument("--tables", default="build/sizing")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--edge", type=float, default=200e-12, help="20-80%% edge target in s")
     parser.add_argument("--load", type=float, default=1e-12, help="pad load in F")
-    parser.add_argument("--shifter-load", type=float, default=100e-15, help="level shifter load in F")
+    parser.add_argument("--first-load", type=float, default=FIRST_LOAD,
+                        help="largest first stage input in F, the level shifter load")
+    parser.add_argument("--share", type=float, default=SHARE, help="untimed device share of its own need")
     parser.add_argument("--out", default=None)
     args = parser.parse_args(argv)
 
     folder = Path(args.tables)
     try:
-        nmos, pmos = (read_table(folder / f"{device}_{args.corner}.csv") for device in DEVICES)
-        for (table, meta), device in zip((nmos, pmos), DEVICES):
+        nmos, pmos = (read_table(folder / f"{device}_{args.corner}.csv") for device in DEVICES.values())
+        for (table, meta), device in zip((nmos, pmos), DEVICES.values()):
             if meta["device"] != device:
                 raise TableError(f"table for {device} holds {meta['device']}")
-        stage_figures = figures_from(nmos, pmos)
-        frequency, stages = size_chain(stage_figures, args.load, args.edge, args.shifter_load)
+        figures = figures_pair(nmos, pmos)
+        frequency, stages = size_output(figures, args.load, args.edge, args.first_load, args.share)
+        text = report(figures, frequency, stages, nmos[1], args.edge, args.first_load, args.share)
     except (TableError, SizingError) as error:
         print(f"chain: {error}", file=sys.stderr)
         return 1
 
-    text = report(stage_figures, frequency, stages, nmos[1], args.edge, args.shifter_load)
     print(text, end="")
     out = Path(args.out) if args.out else folder / "chain.txt"
     out.write_text(text)

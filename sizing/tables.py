@@ -39,13 +39,37 @@ class Device:
     vdd:      float
 
 
-def devices(vddh=3.3, vddl=1.2):
+# kit minimum lengths in um (hv pMOS by rule Gat.a4), also the defaults
+MINIMUM_LENGTHS = {"sg13_hv_nmos": 0.45, "sg13_hv_pmos": 0.40, "sg13_lv_nmos": 0.13, "sg13_lv_pmos": 0.13}
+
+
+def devices(vddh=3.3, vddl=1.2, lengths=None):
+    lengths = {**MINIMUM_LENGTHS, **(lengths or {})}
+    unknown = set(lengths) - set(MINIMUM_LENGTHS)
+    if unknown:
+        raise TableError(f"no such device {', '.join(sorted(unknown))}")
+    for name, length in lengths.items():
+        if not length >= MINIMUM_LENGTHS[name]:
+            raise TableError(f"{name} length {length} um is below the kit minimum {MINIMUM_LENGTHS[name]} um")
     return {
-        "sg13_hv_nmos": Device("sg13_hv_nmos", "cornerMOShv.lib", +1, 0.45, vddh),
-        "sg13_hv_pmos": Device("sg13_hv_pmos", "cornerMOShv.lib", -1, 0.45, vddh),
-        "sg13_lv_nmos": Device("sg13_lv_nmos", "cornerMOSlv.lib", +1, 0.13, vddl),
-        "sg13_lv_pmos": Device("sg13_lv_pmos", "cornerMOSlv.lib", -1, 0.13, vddl),
+        "sg13_hv_nmos": Device("sg13_hv_nmos", "cornerMOShv.lib", +1, lengths["sg13_hv_nmos"], vddh),
+        "sg13_hv_pmos": Device("sg13_hv_pmos", "cornerMOShv.lib", -1, lengths["sg13_hv_pmos"], vddh),
+        "sg13_lv_nmos": Device("sg13_lv_nmos", "cornerMOSlv.lib", +1, lengths["sg13_lv_nmos"], vddl),
+        "sg13_lv_pmos": Device("sg13_lv_pmos", "cornerMOSlv.lib", -1, lengths["sg13_lv_pmos"], vddl),
     }
+
+
+def parse_lengths(items):
+    lengths = {}
+    for item in items:
+        name, separator, value = item.partition("=")
+        try:
+            lengths[name] = float(value)
+        except ValueError:
+            raise TableError(f"garbled length {item!r}, expected DEVICE=UM") from None
+        if not separator or name not in MINIMUM_LENGTHS:
+            raise TableError(f"garbled length {item!r}, expected DEVICE=UM")
+    return lengths
 
 
 # ------------------------------------------------------------------------------
@@ -259,13 +283,14 @@ def read_table(path):
         raise TableError(f"{path}: non-finite value")
     if np.any(np.diff(table["vgs_V"]) <= 0):
         raise TableError(f"{path}: vgs is not ascending")
-    for key in ("device", "vdd_V"):
+    for key in ("device", "vdd_V", "l_um"):
         if key not in meta:
             raise TableError(f"{path}: no {key} in header")
-    try:
-        meta["vdd_V"] = float(meta["vdd_V"])
-    except ValueError:
-        raise TableError(f"{path}: garbled vdd_V") from None
+    for key in ("vdd_V", "l_um"):
+        try:
+            meta[key] = float(meta[key])
+        except ValueError:
+            raise TableError(f"{path}: garbled {key}") from None
     return table, meta
 
 
@@ -273,7 +298,7 @@ def read_table(path):
 # Command line
 # ------------------------------------------------------------------------------
 
-def build(corner, temp, vddh, vddl, out):
+def build(corner, temp, vddh, vddl, out, lengths=None):
     out = Path(out)
     work = out / "spice"
     report = ["# generator: sizing/tables.py",
@@ -281,19 +306,19 @@ def build(corner, temp, vddh, vddl, out):
               f" corner={corner} temp_C={temp}"]
     failures = []
 
-    for device in devices(vddh, vddl).values():
+    for device in devices(vddh, vddl, lengths).values():
         narrow, wide, check = (sweep(device, corner, temp, width, fingers, work)
                                for width, fingers in (*WIDTHS, WIDTH_CHECK))
         table = per_micron(narrow, wide)
         meta = {"device": device.name, "corner": corner, "temp_C": temp,
-                "vdd_V": f"{device.vdd:g}", "vds_V": f"{device.vdd / 2:g}", "l_um": device.length,
+                "vdd_V": f"{device.vdd:g}", "vds_V": f"{device.vdd / 2:g}", "l_um": f"{device.length:g}",
                 "finger_um": f"{WIDTHS[0][0] / WIDTHS[0][1]:g}"}
         write_table(out / f"{device.name}_{corner}.csv", table, meta)
 
         worst = scaling(table, check, device.vdd)
         figures = " ".join(f"{name.split('_')[0]}={value * 100:.2f}%" for name, value in worst.items())
         fixed = " ".join(f"{name}_fixed_fF={table[f'{name}_fixed_F'][-1] * 1e15:.2f}" for name in ("cgg", "cdd"))
-        report.append(f"{device.name} {figures} {fixed}")
+        report.append(f"{device.name} l_um={device.length:g} {figures} {fixed}")
         if max(worst.values()) > SCALING_LIMIT:
             failures.append(device.name)
 
@@ -311,9 +336,11 @@ def main(argv=None):
     parser.add_argument("--vddh", type=float, default=3.3)
     parser.add_argument("--vddl", type=float, default=1.2)
     parser.add_argument("--out", default="build/sizing")
+    parser.add_argument("--length", action="append", default=[], metavar="DEVICE=UM",
+                        help="drawn length of one device, repeatable")
     args = parser.parse_args(argv)
     try:
-        build(args.corner, f"{args.temp:g}", args.vddh, args.vddl, args.out)
+        build(args.corner, f"{args.temp:g}", args.vddh, args.vddl, args.out, parse_lengths(args.length))
     except TableError as error:
         print(f"tables: {error}", file=sys.stderr)
         return 1

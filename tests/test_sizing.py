@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# test_sizing.py   self-loading loop and chain on synthetic tables
+# test_sizing.py   self-loading loop and split-gate stage sizing
 # ------------------------------------------------------------------------------
 
 import math
@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from sizing import chain
-from sizing.chain import SizingError, bandwidth, fingers, settle, worst_edge
+from sizing.chain import Figures, SizingError, bandwidth, fingers, settle, settle_stage
 from sizing.tables import COLUMNS, TableError, read_table, write_table
 
 # Cdd/gm = 79.6 fF/mS into 1 pF at 1 GHz
@@ -66,6 +66,51 @@ def test_bad_input_raises(figures):
         settle(*figures)
 
 
+# ------------------------------------------------------------------------------
+# Two devices on one node
+# ------------------------------------------------------------------------------
+
+def test_pair_with_silent_partner_keeps_known_answer():
+    timed = Figures(GM_PER_UM, CDD_PER_UM)
+    partner = Figures(GM_PER_UM, 0.0)
+    settled = settle_stage(1e-12, 1e9, [timed, partner], [1.0, 1.0])
+    assert settled[0].history[0] == pytest.approx(6.283e-3, rel=1e-4)
+    assert settled[0].gm == pytest.approx(12.570e-3, rel=1e-3)
+    assert settled[1].gm == pytest.approx(6.283e-3, rel=1e-4)
+
+
+def test_untimed_share_known_answer():
+    # the untimed device only sees the load, its off drain adds exactly 100 fF to the timed edge
+    timed = Figures(GM_PER_UM, CDD_PER_UM)
+    untimed = Figures(GM_PER_UM, 0.0, cdd_off=1e-13 / (0.5 * 2 * math.pi * 1e9 * 1e-12 / GM_PER_UM))
+    settled = settle_stage(1e-12, 1e9, [timed, untimed], [1.0, 0.5])
+    assert settled[1].gm == pytest.approx(2 * math.pi * 1e-3, rel=1e-9)
+    assert settled[1].width == pytest.approx(0.5 * 2 * math.pi, rel=1e-9)
+    assert settled[0].gm == pytest.approx(EXACT * 1.1, rel=1e-5)
+    assert settled[0].cdd * 1e15 == pytest.approx(100 + settled[0].width * CDD_PER_UM * 1e15, rel=1e-5)
+
+    # a full share doubles the untimed width and its off drain
+    full = settle_stage(1e-12, 1e9, [timed, untimed], [1.0, 1.0])
+    assert full[1].width == pytest.approx(2 * settled[1].width, rel=1e-9)
+    assert full[0].gm == pytest.approx(EXACT * 1.2, rel=1e-5)
+
+
+def test_cross_loading_can_diverge():
+    # each device alone has loop gain 0.6, the pair 1.2
+    cdd = 0.6 * GM_PER_UM / (2 * math.pi * 1e9)
+    settle(1e-12, 1e9, GM_PER_UM, cdd)
+    device = Figures(GM_PER_UM, cdd, cdd_off=cdd)
+    with pytest.raises(SizingError, match="cannot converge"):
+        settle_stage(1e-12, 1e9, [device, device], [1.0, 1.0])
+
+
+@pytest.mark.parametrize("shares", [[1.0, 0.0], [1.0, -0.5], [1.0, math.nan], [1.0]])
+def test_bad_share_raises(shares):
+    device = Figures(GM_PER_UM, CDD_PER_UM)
+    with pytest.raises(SizingError):
+        settle_stage(1e-12, 1e9, [device, device], shares)
+
+
 def test_bandwidth_of_edge():
     frequency = bandwidth(200e-12)
     assert frequency == pytest.approx(1.1032e9, rel=1e-4)
@@ -74,11 +119,12 @@ def test_bandwidth_of_edge():
 
 
 # ------------------------------------------------------------------------------
-# Rounding and worst picks
+# Rounding
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("width, expected", [(10.0, (10.0, 2)), (10.01, (10.2, 4)),
-                                             (36.3, (36.4, 8)), (2.0, (2.0, 2))])
+@pytest.mark.parametrize("width, expected", [(10.0, (10.0, 2)), (10.01, (10.2, 4)), (36.3, (36.4, 8)),
+                                             (2.0, (2.0, 1)), (5.0, (5.0, 1)), (5.01, (5.1, 2)),
+                                             (1.01, (1.05, 1)), (0.1, (0.3, 1))])
 def test_fingers(width, expected):
     assert fingers(width) == expected
 
@@ -89,20 +135,15 @@ def test_fingers_reject(width):
         fingers(width)
 
 
-def test_worst_edge_both_orders():
-    heavy, light = (2e-15, 1e-15), (1e-15, 3e-15)
-    assert worst_edge(heavy, light) == ("fall", 2e-15, 1e-15)
-    assert worst_edge(light, heavy) == ("rise", 2e-15, 1e-15)
-
-
 # ------------------------------------------------------------------------------
 # Synthetic tables
 # ------------------------------------------------------------------------------
 
-VDD = 3.3
+VDD   = 3.3
+OMEGA = 2 * math.pi * bandwidth(200e-12)
 
 
-def synthetic(path, device, current, gm, cdd_on, cdd_off, cgg):
+def synthetic(path, device, current, gm, cdd_on, cdd_off, cgg, length):
     vgs = np.round(np.arange(0, 331) * 0.01, 6)
     ramp = vgs / VDD
     table = {
@@ -117,66 +158,148 @@ def synthetic(path, device, current, gm, cdd_on, cdd_off, cgg):
         "cgg_fixed_F":  np.zeros_like(vgs),
         "cdd_fixed_F":  np.zeros_like(vgs),
     }
-    meta = {"device": device, "corner": "tt", "temp_C": 25, "vdd_V": VDD, "vds_V": VDD / 2, "l_um": 0.45}
+    meta = {"device": device, "corner": "tt", "temp_C": 25, "vdd_V": VDD, "vds_V": VDD / 2, "l_um": length}
     write_table(path / f"{device}_tt.csv", table, meta)
 
 
 def pair(path, nmos_gm=0.2e-3, pmos_gm=0.1e-3, nmos_cdd=(0.6e-15, 0.4e-15), pmos_cdd=(0.5e-15, 0.3e-15)):
-    synthetic(path, "sg13_hv_nmos", 0.5e-3, nmos_gm, *nmos_cdd, 2e-15)
-    synthetic(path, "sg13_hv_pmos", 0.25e-3, pmos_gm, *pmos_cdd, 1.5e-15)
+    synthetic(path, "sg13_hv_nmos", 0.5e-3, nmos_gm, *nmos_cdd, 2e-15, 0.45)
+    synthetic(path, "sg13_hv_pmos", 0.25e-3, pmos_gm, *pmos_cdd, 1.5e-15, 0.40)
     return (read_table(path / "sg13_hv_nmos_tt.csv"), read_table(path / "sg13_hv_pmos_tt.csv"))
 
 
+def figures(path, **options):
+    return chain.figures_pair(*pair(path, **options))
+
+
+def fields(line):
+    name, *items = line.split()
+    return name, dict(item.split("=") for item in items if "=" in item)
+
+
 def test_figures_from_tables(tmp_path):
-    figures = chain.figures_from(*pair(tmp_path))
-    assert figures.ratio == pytest.approx(2.0)
-    assert figures.gm_per_um == pytest.approx(0.2e-3)
-
-    # fall 0.6 + 2 * 0.3, rise 0.4 + 2 * 0.5
-    assert figures.heavier == "rise"
-    assert figures.cdd_per_um * 1e15 == pytest.approx(1.4)
-    assert figures.cgg_n * 1e15 == pytest.approx(2.0)
-    assert figures.cgg_p * 1e15 == pytest.approx(1.5)
-
-
-def test_figures_pick_weaker_gm_both_orders(tmp_path):
-    strong_p = chain.figures_from(*pair(tmp_path, pmos_gm=0.15e-3))
-    assert strong_p.gm_per_um == pytest.approx(0.2e-3)
-    weak_p = chain.figures_from(*pair(tmp_path, pmos_gm=0.08e-3))
-    assert weak_p.gm_per_um == pytest.approx(0.16e-3)
+    pair_figures = figures(tmp_path)
+    nmos, pmos = pair_figures["n"], pair_figures["p"]
+    assert nmos.gm_per_um == pytest.approx(0.2e-3)
+    assert pmos.gm_per_um == pytest.approx(0.1e-3)
+    assert (nmos.cdd_on * 1e15, nmos.cdd_off * 1e15) == (pytest.approx(0.6), pytest.approx(0.4))
+    assert (pmos.cdd_on * 1e15, pmos.cdd_off * 1e15) == (pytest.approx(0.5), pytest.approx(0.3))
+    assert (nmos.cgg * 1e15, pmos.cgg * 1e15) == (pytest.approx(2.0), pytest.approx(1.5))
+    assert (nmos.length, pmos.length) == (0.45, 0.40)
 
 
-def test_figures_pick_heavier_edge_both_orders(tmp_path):
-    fall = chain.figures_from(*pair(tmp_path, nmos_cdd=(1.0e-15, 0.1e-15), pmos_cdd=(0.1e-15, 0.3e-15)))
-    assert (fall.heavier, fall.cdd_per_um * 1e15) == ("fall", pytest.approx(1.6))
-    rise = chain.figures_from(*pair(tmp_path, nmos_cdd=(0.1e-15, 0.1e-15), pmos_cdd=(1.0e-15, 0.1e-15)))
-    assert (rise.heavier, rise.cdd_per_um * 1e15) == ("rise", pytest.approx(2.1))
+def test_final_stage_known_answer(tmp_path):
+    # off drains at zero decouple the two edges
+    pair_figures = figures(tmp_path, nmos_cdd=(0.6e-15, 0.0), pmos_cdd=(0.5e-15, 0.0))
+    final = chain.size_stage("Xf", "both", 1e-12, bandwidth(200e-12), pair_figures, 0.5)
+    for kind, gm_per_um, cdd in (("n", 0.2e-3, 0.6e-15), ("p", 0.1e-3, 0.5e-15)):
+        need = OMEGA * 1e-12 / (1 - OMEGA * cdd / gm_per_um)
+        width, count = final.widths[kind]
+        assert final.shares[kind] == 1.0
+        assert final.settled[kind].gm == pytest.approx(need, rel=1e-5)
+        assert need / gm_per_um <= width < need / gm_per_um + count * 0.05
+
+
+def test_final_edges_load_each_other(tmp_path):
+    # a heavier off drain on one side slows only the other side's edge
+    light = chain.size_stage("Xf", "both", 1e-12, bandwidth(200e-12), figures(tmp_path), 1.0)
+    heavy = chain.size_stage("Xf", "both", 1e-12, bandwidth(200e-12),
+                             figures(tmp_path, pmos_cdd=(0.5e-15, 0.9e-15)), 1.0)
+    assert heavy.settled["n"].cdd > light.settled["n"].cdd * 1.05
+    assert heavy.settled["p"].cdd == pytest.approx(light.settled["p"].cdd, rel=1e-3)
+
+
+def test_untimed_device_gets_its_share(tmp_path):
+    pair_figures = figures(tmp_path)
+    half = chain.size_stage("", "n", 100e-15, bandwidth(200e-12), pair_figures, 0.5)
+    full = chain.size_stage("", "n", 100e-15, bandwidth(200e-12), pair_figures, 1.0)
+    assert half.shares == {"n": 1.0, "p": 0.5}
+    assert half.settled["p"].width == pytest.approx(0.5 * half.settled["p"].gm / 0.1e-3, rel=1e-9)
+    assert full.settled["p"].width == pytest.approx(full.settled["p"].gm / 0.1e-3, rel=1e-9)
+    assert half.widths["p"][0] < full.widths["p"][0]
+    assert half.cin == pytest.approx(sum(width * cgg for width, cgg in
+                                         ((half.widths["n"][0], 2e-15), (half.widths["p"][0], 1.5e-15))))
+
+
+# ------------------------------------------------------------------------------
+# Chain rules
+# ------------------------------------------------------------------------------
+
+def stops_at_first_allowed(stages, target):
+    # the chain ends at the first stage from the pad that is small enough and nMOS-timed
+    timed = [stage.timed for stage in stages]
+    allowed = [stage.cin <= target and stage.timed == "n" for stage in stages]
+    return allowed[0] and not any(allowed[1:]) and all(a != b for a, b in zip(timed, timed[1:]))
+
+
+@pytest.mark.parametrize("target", [1e-12, 100e-15, 30e-15, 15e-15, 8e-15, 5e-15])
+def test_chain_parity(tmp_path, target):
+    pair_figures = figures(tmp_path)
+    _, stages = chain.size_output(pair_figures, first_load=target, share=0.5)
+    pmos_chain = [stage for stage in stages if stage.name.startswith("Xp")]
+    nmos_chain = [stage for stage in stages if stage.name.startswith("Xn")]
+    assert len(pmos_chain) % 2 == 1 and len(nmos_chain) % 2 == 0
+    assert pmos_chain[-1].timed == "n" and nmos_chain[-1].timed == "p"
+    for stages_of_chain in (pmos_chain, nmos_chain):
+        assert stages_of_chain[0].timed == "n" and stages_of_chain[0].cin <= target
+        assert stops_at_first_allowed(stages_of_chain, target)
+
+
+def test_parity_adds_a_stage(tmp_path):
+    # a 1 pF target is met by the first NMOS chain stage, which is pMOS-timed
+    _, stages = chain.size_output(figures(tmp_path), first_load=1e-12)
+    names = [stage.name for stage in stages]
+    assert names == ["Xp1", "Xn1", "Xn2", "Xf"]
+    assert stages[2].cin <= 1e-12 and stages[2].timed == "p"
+
+
+def test_shared_first_stage(tmp_path):
+    pair_figures = figures(tmp_path)
+    _, stages = chain.size_output(pair_figures, first_load=15e-15)
+    first = {stage.name: stage for stage in stages if stage.name in ("Xp1", "Xn1")}
+    second = {stage.name: stage for stage in stages if stage.name in ("Xp2", "Xn2")}
+    assert abs(second["Xp2"].cin / second["Xn2"].cin - 1) > 0.05
+    heavier = max(second["Xp2"].cin, second["Xn2"].cin)
+    assert first["Xp1"].widths == first["Xn1"].widths
+    assert first["Xp1"].load == first["Xn1"].load == heavier
+
+
+@pytest.mark.parametrize("loads", [(20e-15, 60e-15), (60e-15, 20e-15)])
+def test_shared_first_picks_heavier_both_orders(tmp_path, loads):
+    pair_figures = figures(tmp_path)
+    frequency = bandwidth(200e-12)
+    chains = [[chain.size_stage(name, "n", load, frequency, pair_figures, 1.0)]
+              for name, load in zip(("Xp1", "Xn1"), loads)]
+    chain.share_first(chains, frequency, pair_figures, 1.0, 1e-12)
+    heavy = chain.size_stage("", "n", 60e-15, frequency, pair_figures, 1.0)
+    for sized, name in zip(chains, ("Xp1", "Xn1")):
+        assert sized[0].name == name and sized[0].load == 60e-15
+        assert sized[0].widths == heavy.widths
 
 
 def test_chain_on_synthetic_tables(tmp_path, capsys):
     pair(tmp_path)
     assert chain.main(["--tables", str(tmp_path)]) == 0
-    lines = [line for line in (tmp_path / "chain.txt").read_text().splitlines() if line.startswith("stage")]
+    lines = [line for line in (tmp_path / "chain.txt").read_text().splitlines() if line.startswith("X")]
     assert lines == capsys.readouterr().out.splitlines()[-len(lines):]
-    assert len(lines) == 2
+    assert [fields(line)[0] for line in lines] == list(chain.ORDER)
 
-    fields = [dict(item.split("=") for item in line.split()[1:]) for line in lines]
-    first, last = fields
-    assert float(last["load_fF"]) == pytest.approx(1000.0)
-    assert float(first["load_fF"]) == pytest.approx(float(last["cin_fF"]), abs=0.1)
-    assert float(first["cin_fF"]) <= 100.0 < float(last["cin_fF"])
-
-    # pad stage: gm = 2 pi f (1 pF + 1.4 fF/um * W), W = gm / 0.2 mS/um
-    omega = 2 * math.pi * bandwidth(200e-12)
-    gm = omega * 1e-12 / (1 - omega * 1.4e-15 / 0.2e-3)
-    assert float(last["gm_mS"]) == pytest.approx(gm * 1e3, rel=1e-4)
-    assert float(last["wn_um"]) >= gm / 0.2e-3
-    assert float(last["wp_um"]) >= 2 * gm / 0.2e-3
-    assert int(last["ng_n"]) % 2 == 0 and float(last["wn_um"]) / int(last["ng_n"]) <= 5.0
+    devices = dict(fields(line) for line in lines)
+    for name in ("Xf_p", "Xf_n"):
+        assert float(devices[name]["load_fF"]) == pytest.approx(1000.0)
+        assert devices[name]["share"] == "1"
+    assert devices["Xf_p"]["l_um"] == "0.4" and devices["Xf_n"]["l_um"] == "0.45"
+    for name in ("Xp1_n", "Xp1_p"):
+        twin = devices[name.replace("Xp1", "Xn1")]
+        assert (devices[name]["w_um"], devices[name]["ng"]) == (twin["w_um"], twin["ng"])
+    for name, item in devices.items():
+        width, count = float(item["w_um"]), int(item["ng"])
+        assert width / count <= 5.0 and (count == 1 or count % 2 == 0)
+        assert abs(width / count / 0.05 - round(width / count / 0.05)) < 1e-6
 
 
 # ------------------------------------------------------------------------------
-# Bad table files
+# Bad inputs
 # ------------------------------------------------------------------------------
 
 def test_missing_table_raises(tmp_path):
@@ -199,6 +322,8 @@ def garble(path, old, new, count=1):
     ("\n0.04,", "\n0.00,"),
     ("vdd_V=3.3", "vdd=3.3"),
     ("vdd_V=3.3", "vdd_V=3.3V"),
+    ("l_um=0.45", "l=0.45"),
+    ("l_um=0.45", "l_um=0.45u"),
 ])
 def test_garbled_table_raises(tmp_path, old, new):
     pair(tmp_path)
@@ -235,3 +360,22 @@ def test_swapped_device_raises(tmp_path, capsys):
     garble(tmp_path / "sg13_hv_nmos_tt.csv", "device=sg13_hv_nmos", "device=sg13_hv_pmos")
     assert chain.main(["--tables", str(tmp_path)]) == 1
     assert "holds sg13_hv_pmos" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("options", [{"share": 0.0}, {"share": -1.0}, {"share": math.nan},
+                                     {"first_load": 0.0}, {"first_load": -15e-15}])
+def test_bad_options_raise(tmp_path, options):
+    with pytest.raises(SizingError):
+        chain.size_output(figures(tmp_path), **options)
+
+
+def test_unreachable_first_load_raises(tmp_path):
+    with pytest.raises(SizingError, match="chain"):
+        chain.size_output(figures(tmp_path), first_load=1e-18)
+
+
+def test_stage_count_off_the_netlist_raises(tmp_path, capsys):
+    pair(tmp_path)
+    assert chain.main(["--tables", str(tmp_path), "--first-load", "1e-12"]) == 1
+    assert "missing ['Xp2_n'" in capsys.readouterr().err
+    assert not (tmp_path / "chain.txt").exists()

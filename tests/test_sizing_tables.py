@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -107,6 +108,32 @@ def test_unknown_corner_raises(tmp_path):
         tables.sweep(HV_NMOS, "nokit", "25", 10.0, 2, tmp_path)
 
 
+def test_default_lengths():
+    lengths = {name: device.length for name, device in tables.devices().items()}
+    assert lengths == {"sg13_hv_nmos": 0.45, "sg13_hv_pmos": 0.40, "sg13_lv_nmos": 0.13, "sg13_lv_pmos": 0.13}
+    netlist = tables.deck(HV_PMOS, "tt", "25", 40.0, 8, Path("kit"), "out.dat")
+    assert "sg13_hv_pmos w=40.0u l=0.4u ng=8" in netlist
+
+
+def test_length_override():
+    devices = tables.devices(lengths=tables.parse_lengths(["sg13_hv_pmos=0.5", "sg13_hv_nmos=0.6"]))
+    assert (devices["sg13_hv_pmos"].length, devices["sg13_hv_nmos"].length) == (0.5, 0.6)
+    assert devices["sg13_lv_nmos"].length == 0.13
+
+
+@pytest.mark.parametrize("lengths", [{"sg13_hv_pmos": 0.35}, {"sg13_hv_nmos": 0.40}, {"sg13_lv_nmos": math.nan},
+                                     {"nokit_nmos": 1.0}])
+def test_bad_length_raises(lengths):
+    with pytest.raises(TableError):
+        tables.devices(lengths=lengths)
+
+
+@pytest.mark.parametrize("item", ["sg13_hv_pmos", "sg13_hv_pmos=", "sg13_hv_pmos=0.4u", "nokit=0.4"])
+def test_garbled_length_raises(item):
+    with pytest.raises(TableError, match="garbled"):
+        tables.parse_lengths([item])
+
+
 def test_missing_kit_raises(tmp_path, monkeypatch):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
     with pytest.raises(TableError, match="ngspice setup"):
@@ -133,3 +160,12 @@ def test_kit_sweep_hv_nmos(tmp_path):
     wide = tables.sweep(HV_NMOS, "tt", "25", 20.0, 4, tmp_path)
     assert wide["id_A_per_um"][-1] == pytest.approx(current[-1], rel=1e-3)
     assert wide["gm_S_per_um"][-1] == pytest.approx(gm[-1], rel=1e-3)
+
+
+def test_kit_sweep_hv_pmos_length(tmp_path):
+    # the length reaches the deck: the shorter pMOS carries more current
+    short = tables.sweep(HV_PMOS, "tt", "25", 10.0, 2, tmp_path / "short")
+    long = tables.sweep(tables.devices(lengths={"sg13_hv_pmos": 0.45})["sg13_hv_pmos"], "tt", "25", 10.0, 2,
+                        tmp_path / "long")
+    assert short["id_A_per_um"][-1] > 1.08 * long["id_A_per_um"][-1]
+    assert short["id_A_per_um"][-1] * 1e6 == pytest.approx(203.3, rel=0.02)

@@ -1,0 +1,37 @@
+* ------------------------------------------------------------------------------
+* dcd.sp   duty-cycle distortion, 1010 at 1 Gb/s into 1 pF
+* ------------------------------------------------------------------------------
+
+.param vdd=1.2 vddh=3.3
+.include ../circuits/leeward_drive.spice
+.include source.inc
+
+* supplies
+Vddl  vddl  0 {vdd}
+Vddh  vddh  0 {vddh}
+Vcore vcore 0 {vdd}
+
+* stimulus 0101, inverted to 1010 by the source inverter
+Vstim stim 0 PWL(0 0 0.98n 0 1.02n {vdd} 1.98n {vdd} 2n 0) r=0
+Xsrc stim din vcore 0 data_source
+Vten test_en 0 0
+
+* device under test
+Xdut din test_en pad ret vddl vddh 0 leeward_drive
+Cload pad 0 1p
+Xret ret vcore 0 ring_load
+
+.tran 2p 12n
+
+* fifth cycle, pad falls first
+.meas tran tf4 when v(pad)={vddh/2} fall=4
+.meas tran tr4 when v(pad)={vddh/2} rise=4
+.meas tran tf5 when v(pad)={vddh/2} fall=5
+.meas tran df4 when v(din)={vdd/2} fall=4
+.meas tran dr4 when v(din)={vdd/2} rise=4
+
+.meas tran dcd_ps  param='abs((tf5-tr4)-(tr4-tf4))/2*1e12'
+.meas tran tplh_ps param='(tr4-dr4)*1e12'
+.meas tran tphl_ps param='(tf4-df4)*1e12'
+
+.end

@@ -1,0 +1,36 @@
+* ------------------------------------------------------------------------------
+* eye.sp   PRBS7 eye at 1.5 Gb/s into 1 pF
+* ------------------------------------------------------------------------------
+
+.param vdd=1.2 vddh=3.3
+.include ../circuits/leeward_drive.spice
+.include source.inc
+.include prbs7_1g5.inc
+
+* supplies
+Vddl  vddl  0 {vdd}
+Vddh  vddh  0 {vddh}
+Vcore vcore 0 {vdd}
+
+* PRBS7, two patterns and a few bits
+Xpat stim 0 prbs7_1g5
+Xsrc stim din vcore 0 data_source
+Vten test_en 0 0
+
+* device under test
+Xdut din test_en pad ret vddl vddh 0 leeward_drive
+Cload pad 0 1p
+Xret ret vcore 0 ring_load
+
+.save pad
+.tran 5p 175n
+
+.control
+run
+
+set wr_singlescale
+set wr_vecnames
+wrdata pad.txt v(pad)
+.endc
+
+.end

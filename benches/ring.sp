@@ -1,0 +1,51 @@
+* ------------------------------------------------------------------------------
+* ring.sp   test ring, closed, beside an open copy of its loop
+* ------------------------------------------------------------------------------
+* The closed ring starts when test_en rises at 5 ns. The open copy has the same
+* blocks and loads, with its loopback input driven from a source inverter, and
+* gives the rising and falling loop delays that the period is held against.
+
+.param vdd=1.2 vddh=3.3
+.include ../circuits/leeward_drive.spice
+.include source.inc
+
+* supplies
+Vddl  vddl  0 {vdd}
+Vddh  vddh  0 {vddh}
+Vcore vcore 0 {vdd}
+
+* din held low, test_en raised at 5 ns
+Vdata data 0 {vdd}
+Xsrc_d data din vcore 0 data_source
+Vmode mode 0 PWL(0 {vdd} 5n {vdd} 5.04n 0)
+Xsrc_m mode test_en vcore 0 data_source
+
+* closed ring
+Xdut din test_en pad ret vddl vddh 0 leeward_drive
+Cload pad 0 1p
+Xret ret vcore 0 ring_load
+
+* open copy, loopback input falls at 20 ns and rises at 30 ns
+Vloop loop 0 PWL(0 0 20n 0 20.04n {vdd} 30n {vdd} 30.04n 0)
+Xsrc_l loop lb_open vcore 0 data_source
+Xpre_o din vddl lb_open inp_o inn_o vddl 0 predriver
+Xls_o  inp_o inn_o ls_p_o ls_n_o vddh 0 level_shifter
+Xout_o ls_p_o ls_n_o pad_o vddh 0 output_stage
+Xrb_o  pad_o ret_open vddl 0 return_buffer
+Cload_o pad_o 0 1p
+Xret_o ret_open vcore 0 ring_load
+
+* loopback gate that ret drives in the closed ring
+Xpre_l din vddl ret_open nc_p nc_n vddl 0 predriver
+
+.save pad ret lb_open ret_open
+.tran 5p 52n
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata ring.txt v(pad) v(ret) v(lb_open) v(ret_open)
+.endc
+
+.end

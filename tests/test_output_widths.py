@@ -1,0 +1,96 @@
+# ------------------------------------------------------------------------------
+# test_output_widths.py   output stage netlist against the sizing loop
+# ------------------------------------------------------------------------------
+
+import re
+from pathlib import Path
+
+import pytest
+
+from sizing import chain, tables
+
+NETLIST = Path(__file__).resolve().parents[1] / "circuits" / "output_stage.spice"
+DEVICE  = re.compile(r"^(X\w+)\s+\S+\s+\S+\s+\S+\s+\S+\s+(sg13_hv_[np]mos)\s+(.*)$")
+
+
+def netlist_devices(path):
+    if not path.is_file():
+        raise FileNotFoundError(path)
+    devices = {}
+    for line in path.read_text().splitlines():
+        line = line.split("$", 1)[0].strip()
+        if not line.startswith("X"):
+            continue
+        match = DEVICE.match(line)
+        if not match:
+            raise ValueError(f"unparsed device line {line!r}")
+        name, model, rest = match.groups()
+        values = dict(re.findall(r"(\w+)=(\S+)", rest))
+        try:
+            devices[name] = {"model": model, "w_um": float(values["w"].removesuffix("u")),
+                             "l_um": float(values["l"].removesuffix("u")), "ng": int(values["ng"])}
+        except (KeyError, ValueError):
+            raise ValueError(f"garbled device line {line!r}") from None
+    return devices
+
+
+def sized_devices(lines):
+    devices = {}
+    for line in lines:
+        if line.startswith("X"):
+            name, *items = line.split()
+            values = dict(item.split("=") for item in items if "=" in item)
+            devices[name] = {"w_um": float(values["w_um"]), "l_um": float(values["l_um"]), "ng": int(values["ng"])}
+    return devices
+
+
+@pytest.fixture(scope="module")
+def sized(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("sizing")
+    tables.build("tt", "25", 3.3, 1.2, folder)
+    assert chain.main(["--tables", str(folder)]) == 0
+    devices = sized_devices((folder / "chain.txt").read_text().splitlines())
+    assert list(devices) == list(chain.ORDER)
+    return devices
+
+
+@pytest.fixture(scope="module")
+def netlist():
+    return netlist_devices(NETLIST)
+
+
+def test_netlist_parser_known_answer(tmp_path):
+    path = tmp_path / "stage.spice"
+    path.write_text("* title\nXf_p pad gp vddh vddh sg13_hv_pmos w=79.2u l=0.40u ng=16 $ note w=1u\n"
+                    "Cw pad vss 20f\n")
+    assert netlist_devices(path) == {"Xf_p": {"model": "sg13_hv_pmos", "w_um": 79.2, "l_um": 0.4, "ng": 16}}
+
+
+@pytest.mark.parametrize("line", ["Xf_p pad gp vddh vddh sg13_hv_pmos w=79.2u ng=16",
+                                  "Xf_p pad gp vddh vddh sg13_hv_pmos w=79.2x l=0.40u ng=16",
+                                  "Xf_p pad gp vddh sg13_hv_pmos w=79.2u l=0.40u ng=16"])
+def test_netlist_parser_rejects_garbled(tmp_path, line):
+    path = tmp_path / "stage.spice"
+    path.write_text(line + "\n")
+    with pytest.raises(ValueError):
+        netlist_devices(path)
+
+
+def test_netlist_parser_missing_file(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        netlist_devices(tmp_path / "nokit.spice")
+
+
+def test_netlist_lists_every_device(netlist):
+    assert sorted(netlist) == sorted(chain.ORDER)
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="the output stage netlist still holds the widths from before the split-gate sizing")
+@pytest.mark.parametrize("name", chain.ORDER)
+def test_width_matches_loop(sized, netlist, name):
+    assert name in netlist
+    assert netlist[name]["model"] == chain.DEVICES[name[-1]]
+    assert round(netlist[name]["w_um"], 2) == round(sized[name]["w_um"], 2)
+    assert netlist[name]["ng"] == sized[name]["ng"]
+    assert netlist[name]["l_um"] == sized[name]["l_um"]
