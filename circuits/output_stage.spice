@@ -5,36 +5,40 @@
 * by the level shifter's out and the NMOS chain by out_n, so each pad edge is
 * started by a rising shifter output and both edges carry the same shifter delay.
 * While both shifter outputs are low both final devices are off and the pad
-* capacitance holds the level for that short time. Turn-off edges run ahead of
-* turn-on edges by the shifter's own skew, so the final stage has no crowbar.
-* Widths come from the self-loading loop (sizing/chain.py).
+* capacitance holds the level for that short time. Turn-off edges start early,
+* from the falling shifter output.
+*
+* Widths are those printed by the self-loading loop (make sizing). Timed devices
+* make the turn-on edge of the final device and get their full gm; untimed
+* devices get half. The pMOS chain has one stage more, so its stages are sized
+* for 60 ps edges against 120 ps in the NMOS chain.
 
 .subckt output_stage in_p in_n pad vddh vss
 
 * pMOS gate chain, three stages
-Xp1_n p1 in_p vss  vss  sg13_hv_nmos w=2u  l=0.45u ng=1 $ same load on both shifter outputs
-Xp1_p p1 in_p vddh vddh sg13_hv_pmos w=5u  l=0.40u ng=2 $ rising p1 is not timed, ratio 2.5 as a plain gate
-Xp2_n p2 p1   vss  vss  sg13_hv_nmos w=5u  l=0.45u ng=2 $ turn-off path, sized to the taper only
-Xp2_p p2 p1   vddh vddh sg13_hv_pmos w=14u l=0.40u ng=4 $ turn-on path, rising p2 sets pad rise delay
-Xp3_n gp p2   vss  vss  sg13_hv_nmos w=24u l=0.45u ng=8 $ pulls the final pMOS gate down, turn-on edge
-Xp3_p gp p2   vddh vddh sg13_hv_pmos w=12u l=0.40u ng=4 $ turn-off edge, ahead by the shifter skew
+Xp1_n p1 in_p vss  vss  sg13_hv_nmos w=2.2u  l=0.45u ng=1  $ timed, shared first stage for equal shifter loads
+Xp1_p p1 in_p vddh vddh sg13_hv_pmos w=2.4u  l=0.40u ng=1  $ untimed, half share
+Xp2_n p2 p1   vss  vss  sg13_hv_nmos w=3.8u  l=0.45u ng=1  $ untimed, half share
+Xp2_p p2 p1   vddh vddh sg13_hv_pmos w=17.4u l=0.40u ng=4  $ timed, 60 ps edge into Xp3
+Xp3_n gp p2   vss  vss  sg13_hv_nmos w=16.4u l=0.45u ng=4  $ timed, pulls the final pMOS gate down in 60 ps
+Xp3_p gp p2   vddh vddh sg13_hv_pmos w=18.2u l=0.40u ng=4  $ untimed, half share
 
 * NMOS gate chain, two stages
-Xn1_n n1 in_n vss  vss  sg13_hv_nmos w=2u  l=0.45u ng=1 $ mirror of Xp1_n, equal shifter loads
-Xn1_p n1 in_n vddh vddh sg13_hv_pmos w=5u  l=0.40u ng=2 $ mirror of Xp1_p
-Xn2_n gn n1   vss  vss  sg13_hv_nmos w=6u  l=0.45u ng=2 $ turn-off edge, ahead by the shifter skew
-Xn2_p gn n1   vddh vddh sg13_hv_pmos w=24u l=0.40u ng=8 $ pulls the final NMOS gate up, turn-on edge
+Xn1_n n1 in_n vss  vss  sg13_hv_nmos w=2.2u  l=0.45u ng=1  $ timed, shared first stage for equal shifter loads
+Xn1_p n1 in_n vddh vddh sg13_hv_pmos w=2.4u  l=0.40u ng=1  $ untimed, half share
+Xn2_n gn n1   vss  vss  sg13_hv_nmos w=2.25u l=0.45u ng=1  $ untimed, half share
+Xn2_p gn n1   vddh vddh sg13_hv_pmos w=10.2u l=0.40u ng=4  $ timed, pulls the final NMOS gate up in 120 ps
 
 * final stage
-Xf_p pad gp vddh vddh sg13_hv_pmos w=90u l=0.40u ng=30 $ 1 pF 20-80% rise within 300 ps at ss_hot
-Xf_n pad gn vss  vss  sg13_hv_nmos w=36u l=0.45u ng=12 $ 1 pF 80-20% fall within 300 ps at ss_hot
+Xf_p pad gp vddh vddh sg13_hv_pmos w=80u   l=0.40u ng=16 $ 200 ps 20-80% rise into 1 pF at tt
+Xf_n pad gn vss  vss  sg13_hv_nmos w=36.4u l=0.45u ng=8  $ 200 ps 80-20% fall into 1 pF at tt
 
-* estimated wire load
-Cw_p1 p1  vss 2f
-Cw_p2 p2  vss 4f
-Cw_gp gp  vss 12f
-Cw_n1 n1  vss 2f
-Cw_gn gn  vss 8f
+* estimated wire load, also in the sizing loop
+Cw_p1  p1  vss 2f
+Cw_p2  p2  vss 2f
+Cw_gp  gp  vss 10f
+Cw_n1  n1  vss 2f
+Cw_gn  gn  vss 10f
 Cw_pad pad vss 20f
 
 .ends output_stage

@@ -49,7 +49,7 @@ def devices(vddh=3.3, vddl=1.2, lengths=None):
     if unknown:
         raise TableError(f"no such device {', '.join(sorted(unknown))}")
     for name, length in lengths.items():
-        if not length >= MINIMUM_LENGTHS[name]:
+        if not (math.isfinite(length) and length >= MINIMUM_LENGTHS[name]):
             raise TableError(f"{name} length {length} um is below the kit minimum {MINIMUM_LENGTHS[name]} um")
     return {
         "sg13_hv_nmos": Device("sg13_hv_nmos", "cornerMOShv.lib", +1, lengths["sg13_hv_nmos"], vddh),

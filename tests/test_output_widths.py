@@ -85,8 +85,6 @@ def test_netlist_lists_every_device(netlist):
     assert sorted(netlist) == sorted(chain.ORDER)
 
 
-@pytest.mark.xfail(strict=True, raises=AssertionError,
-                   reason="the output stage netlist still holds the widths from before the split-gate sizing")
 @pytest.mark.parametrize("name", chain.ORDER)
 def test_width_matches_loop(sized, netlist, name):
     assert name in netlist

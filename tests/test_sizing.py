@@ -235,7 +235,7 @@ def stops_at_first_allowed(stages, target):
 @pytest.mark.parametrize("target", [1e-12, 100e-15, 30e-15, 15e-15, 8e-15, 5e-15])
 def test_chain_parity(tmp_path, target):
     pair_figures = figures(tmp_path)
-    _, stages = chain.size_output(pair_figures, first_load=target, share=0.5)
+    _, stages = chain.size_output(pair_figures, first_load=target, share=0.5, pmos_gate_edge=chain.GATE_EDGE)
     pmos_chain = [stage for stage in stages if stage.name.startswith("Xp")]
     nmos_chain = [stage for stage in stages if stage.name.startswith("Xn")]
     assert len(pmos_chain) % 2 == 1 and len(nmos_chain) % 2 == 0
@@ -261,7 +261,7 @@ def test_shared_first_stage(tmp_path):
     assert abs(second["Xp2"].cin / second["Xn2"].cin - 1) > 0.05
     heavier = max(second["Xp2"].cin, second["Xn2"].cin)
     assert first["Xp1"].widths == first["Xn1"].widths
-    assert first["Xp1"].load == first["Xn1"].load == heavier
+    assert first["Xp1"].load == first["Xn1"].load == heavier + chain.WIRE_NODE
 
 
 @pytest.mark.parametrize("loads", [(20e-15, 60e-15), (60e-15, 20e-15)])
@@ -286,7 +286,7 @@ def test_chain_on_synthetic_tables(tmp_path, capsys):
 
     devices = dict(fields(line) for line in lines)
     for name in ("Xf_p", "Xf_n"):
-        assert float(devices[name]["load_fF"]) == pytest.approx(1000.0)
+        assert float(devices[name]["load_fF"]) == pytest.approx(1000.0 + chain.WIRE_PAD * 1e15)
         assert devices[name]["share"] == "1"
     assert devices["Xf_p"]["l_um"] == "0.4" and devices["Xf_n"]["l_um"] == "0.45"
     for name in ("Xp1_n", "Xp1_p"):
@@ -363,7 +363,8 @@ def test_swapped_device_raises(tmp_path, capsys):
 
 
 @pytest.mark.parametrize("options", [{"share": 0.0}, {"share": -1.0}, {"share": math.nan},
-                                     {"first_load": 0.0}, {"first_load": -15e-15}])
+                                     {"first_load": 0.0}, {"first_load": -15e-15}, {"edge": 0.0},
+                                     {"edge": math.inf}, {"load": -1e-12}])
 def test_bad_options_raise(tmp_path, options):
     with pytest.raises(SizingError):
         chain.size_output(figures(tmp_path), **options)

@@ -122,7 +122,7 @@ def test_length_override():
 
 
 @pytest.mark.parametrize("lengths", [{"sg13_hv_pmos": 0.35}, {"sg13_hv_nmos": 0.40}, {"sg13_lv_nmos": math.nan},
-                                     {"nokit_nmos": 1.0}])
+                                     {"sg13_lv_pmos": math.inf}, {"nokit_nmos": 1.0}])
 def test_bad_length_raises(lengths):
     with pytest.raises(TableError):
         tables.devices(lengths=lengths)
