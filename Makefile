@@ -6,7 +6,7 @@ PYTHON ?= python3
 CONFIG := signoff/leeward.toml
 BENCHES_TT := edges dcd eye eye_fast ring function
 
-.PHONY: all build test tt signoff clean
+.PHONY: all build test check tt signoff clean
 
 all: build
 
@@ -28,10 +28,13 @@ test: build
 
 # whole circuit at the typical corner, schematic, every bench
 tt: build
-	@for bench in $(BENCHES_TT); do signoff sim $(CONFIG) $$bench --corner tt || exit 1; done
+	@for bench in $(BENCHES_TT); do signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
 
 signoff: build
 	signoff run $(CONFIG)
+
+# the test command of the README and of CI
+check: test signoff
 
 clean:
 	rm -rf build

@@ -46,6 +46,7 @@ Xret ret vddl 0 ring_load
 .meas tran pre_ps   param='max(pre_r_s,pre_f_s)*1e12'
 .meas tran shift_ps param='max(ls_r_s,ls_f_s)*1e12'
 .meas tran chain_ps param='max(out_r_s,out_f_s)*1e12'
+.meas tran skew_ps  param='abs(tplh_s-tphl_s)*1e12'
 
 
 .end

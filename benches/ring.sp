@@ -38,6 +38,11 @@ Xret_o ret_open vcore 0 ring_load
 * loopback gate that ret drives in the closed ring
 Xpre_l din vddl ret_open nc_p nc_n vddl 0 predriver
 
+* Both rings start with pad low. The nodesets steer the operating point past the
+* two cross-coupled shifters, where it failed to converge at ss_hot.
+.nodeset v(pad)=0 v(ret)=0 v(xdut.ls_p)=0 v(xdut.ls_n)={vddh}
+.nodeset v(pad_o)=0 v(ret_open)=0 v(ls_p_o)=0 v(ls_n_o)={vddh}
+
 .save pad ret lb_open ret_open
 .tran 5p 52n
 

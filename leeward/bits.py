@@ -88,7 +88,7 @@ def edge_count(t, v, low, high, start, stop, edge="both"):
 def word_at(wave, nodes, time, threshold):
     if len(nodes) == 0:
         raise WaveformError("no bus nodes given")
-    # nodes listed LSB first
+    # nodes LSB first
     word = 0
     for index, node in enumerate(nodes):
         if waveform.logic_at(wave["time"], wave[node], time, threshold)[0]:

@@ -20,12 +20,12 @@ class EyeError(ValueError):
 
 @dataclass
 class Eye:
-    width_ui: float
+    width_ui:   float
     height_pct: float
-    phase: float
-    crossings: int
-    high_min: float
-    low_max: float
+    phase:      float
+    crossings:  int
+    high_min:   float
+    low_max:    float
 
 
 # ------------------------------------------------------------------------------

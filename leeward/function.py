@@ -18,13 +18,13 @@ COUNT_NODES = [f"c{index}" for index in range(16)]
 
 @dataclass
 class Verdict:
-    din_errors:     int
-    pad_errors:     int
-    ret_errors:     int
-    count:          int
-    expected:       float
-    done:           bool
-    passed:         bool
+    din_errors:        int
+    pad_errors:        int
+    ret_errors:        int
+    count:             int
+    expected:          float
+    done:              bool
+    passed:            bool
     controller_errors: int
 
     @property

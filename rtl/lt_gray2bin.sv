@@ -1,7 +1,7 @@
 // -----------------------------------------------------------------------------
-// lt_gray2bin: combinational Gray-to-binary conversion.
-// bin[i] is the XOR of gray[W-1:i].
+// lt_gray2bin.sv   Gray to binary conversion
 // -----------------------------------------------------------------------------
+
 `timescale 1ns / 1ps
 `default_nettype none
 

@@ -1,10 +1,7 @@
 // -----------------------------------------------------------------------------
-// lt_gray_counter: free-running W-bit Gray-code counter.
-// The count is held only in Gray code, straight out of flip-flops, so at most
-// one bit changes per clock and no combinational glitch reaches the other clock
-// domain that samples it. The next state is gray(bin(g) + 1), computed at the
-// divided rate (ring/8, 6.4 ns at 1.25 GHz).
+// lt_gray_counter.sv   free-running Gray counter
 // -----------------------------------------------------------------------------
+
 `timescale 1ns / 1ps
 `default_nettype none
 
@@ -22,6 +19,8 @@ module lt_gray_counter #(
 
     assign bin_next = bin_now + 1'b1;
 
+    // Hold the count only in Gray code, straight from the flip-flops, so
+    // the tester domain never samples more than one changing bit.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) gray <= '0;
         else        gray <= bin_next ^ (bin_next >> 1);

@@ -1,16 +1,7 @@
 // -----------------------------------------------------------------------------
-// lt_reset_sync: reset synchroniser, asynchronous assertion and release
-// synchronised to clk through two flip-flops.
-// rst_out_n falls at once with arst_n and rises on the second rising clk edge
-// after arst_n rises. With clk stopped it stays low (in reset).
-//
-// Simulation only (not SYNTHESIS): a reset held low from time 0 has no falling
-// edge for the event control to see (Icarus, and ivlng under d_cosim, set the
-// inputs before the processes start), so with clk stopped the flip-flops would
-// stay unknown. The initial block applies the level once at time 0, as the
-// hardware's level-sensitive clear does; rst_out_n then falls from x to 0, a
-// real edge for every flip-flop that it clears.
+// lt_reset_sync.sv   reset synchroniser, asynchronous assertion
 // -----------------------------------------------------------------------------
+
 `timescale 1ns / 1ps
 `default_nettype none
 
@@ -31,6 +22,9 @@ module lt_reset_sync (
         end
     end
 
+    // Apply a reset that is low from time 0 once at time 0, because the
+    // event control sees no falling edge then and the flip-flops would stay
+    // unknown while clk is stopped.
 `ifndef SYNTHESIS
     initial begin
         #0;

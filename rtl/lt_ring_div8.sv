@@ -1,11 +1,7 @@
 // -----------------------------------------------------------------------------
-// lt_ring_div8: ripple divide-by-8 of three toggle flip-flops on the ring clock.
-// Stage 0 is clocked by ring_clk, stages 1 and 2 by the Q of the stage before,
-// so only stage 0 runs at the ring rate. All three are cleared while rst_n is
-// low; rst_n must be released synchronously to ring_clk (lt_reset_sync clocked
-// by ring_clk itself: a synchroniser on ring/8 would never release).
-// div8 is a 50 % duty clock at ring_clk / 8.
+// lt_ring_div8.sv   ripple divide-by-8 on the ring clock
 // -----------------------------------------------------------------------------
+
 `timescale 1ns / 1ps
 `default_nettype none
 

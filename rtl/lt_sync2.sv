@@ -1,8 +1,7 @@
 // -----------------------------------------------------------------------------
-// lt_sync2: two-flip-flop synchroniser for a W-bit bus, all bits sampled on the
-// same clock edge. Only for buses in which at most one bit changes between
-// samples (a Gray count): the result is then one of two adjacent values.
+// lt_sync2.sv   two-flip-flop synchroniser for a Gray bus
 // -----------------------------------------------------------------------------
+
 `timescale 1ns / 1ps
 `default_nettype none
 
@@ -16,6 +15,8 @@ module lt_sync2 #(
 );
     logic [W-1:0] meta;
 
+    // Use only for a bus that changes one bit at a time (a Gray count),
+    // because any other bus can be sampled half changed.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             meta <= '0;

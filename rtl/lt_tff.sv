@@ -1,9 +1,7 @@
 // -----------------------------------------------------------------------------
-// lt_tff: toggle flip-flop with asynchronous active-low clear.
-// One stage of the ripple divide-by-8 on the ring clock. Its only logic is the
-// inverter from Q to D, so it runs at the ring rate (1.25 GHz) without a
-// synchronous adder in the path.
+// lt_tff.sv   toggle flip-flop with asynchronous clear
 // -----------------------------------------------------------------------------
+
 `timescale 1ns / 1ps
 `default_nettype none
 

@@ -1,23 +1,7 @@
 // -----------------------------------------------------------------------------
-// lt_window: the tester-clock side of leeward_test. It owns the measurement
-// window, count, pass and done, so done never depends on the ring.
-//
-// gray_sync is the ring/8 Gray count already through the two-flip-flop
-// synchroniser. It is converted to binary and registered (gbin). Cycle by cycle,
-// numbering as E0 the tester_clk edge that first samples start high:
-//   E0            window opens: open <= gbin, window_len is latched, done,
-//                 count and pass are cleared.
-//   E0+window_len window closes: count <= gbin - open (mod 2^16).
-//                 window_len 0 closes at E0 itself, so count is 0.
-//   close+1       pass <= limit_lo <= count <= limit_hi
-//   close+DONE_LAT done rises and stays high until the next start or reset.
-// Both ends of the window see the same synchroniser latency (two flip-flops
-// plus the gbin register), so the window is exactly window_len tester cycles
-// long, shifted by that latency; each end adds at most one count of doubt.
-// A rising edge of start begins a measurement; start is ignored while one is
-// running (from E0 until done rises). A stopped ring gives equal samples at
-// open and close, so count 0.
+// lt_window.sv   measurement window, count, pass and done
 // -----------------------------------------------------------------------------
+
 `timescale 1ns / 1ps
 `default_nettype none
 
@@ -73,7 +57,7 @@ module lt_window #(
                         count    <= '0;
                         open_bin <= gbin;
                         if (window_len == 8'd0) begin
-                            // Empty window: opens and closes on the same edge.
+                            // empty window, closed at once
                             state <= S_SETTLE;
                             timer <= 8'(DONE_LAT - 1);
                         end else begin

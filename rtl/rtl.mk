@@ -1,19 +1,13 @@
 # ------------------------------------------------------------------------------
-# rtl.mk   the leeward_test controller: co-simulation build and checks
+# rtl.mk   co-simulation image and checks of the controller
 # ------------------------------------------------------------------------------
-# Included by the top Makefile; every path is relative to the repository root.
-#
-#   make rtl         build/rtl/leeward_cosim.vvp, the Icarus image that ngspice's
-#                    d_cosim (simulation="ivlng") loads through
-#                    benches/controller.inc ($ROOT/build/rtl/leeward_cosim.vvp)
-#   make rtl-test    the directed Icarus check, tests/test_controller.py
-#   make rtl-synth   Yosys read_slang + synth of rtl/*.sv; fails on any latch,
-#                    prints the cell count (build/rtl/synth.log)
 
+# tools
 RTL_IVERILOG ?= iverilog
 RTL_YOSYS    ?= yosys
 RTL_PYTHON   ?= python3
 
+# sources, paths from the repository root
 RTL_SRC      := $(sort $(wildcard rtl/*.sv))
 RTL_COSIM    := rtl/sim/leeward_cosim.sv
 RTL_VVP      := build/rtl/leeward_cosim.vvp
@@ -22,7 +16,7 @@ RTL_VVP      := build/rtl/leeward_cosim.vvp
 
 rtl: $(RTL_VVP)
 
-# ivlng runs the first top-level module it finds, so the top is named with -s.
+# Name the top with -s, because ivlng runs the first top-level module it finds.
 $(RTL_VVP): $(RTL_COSIM) $(RTL_SRC) rtl/rtl.mk
 	@mkdir -p $(dir $@)
 	$(RTL_IVERILOG) -g2012 -Wall -s leeward_cosim -o $@ $(RTL_COSIM) $(RTL_SRC)

@@ -12,29 +12,34 @@ import numpy as np
 
 from sizing.tables import TableError, read_table
 
-TOLERANCE    = 1e-6
-PASS_LIMIT   = 10000
-STAGE_LIMIT  = 6
-FINGER_MAX   = 5.0
-FINGER_GRID  = 0.05
-WIDTH_MIN    = 0.30
+# loop and finger limits
+TOLERANCE      = 1e-6
+PASS_LIMIT     = 10000
+STAGE_LIMIT    = 6
+FINGER_MAX     = 5.0
+FINGER_GRID    = 0.05
+WIDTH_MIN      = 0.30
+
+# chain targets
 FIRST_LOAD     = 25e-15
 GATE_EDGE      = 120e-12
 PMOS_GATE_EDGE = 60e-12
 
-# estimated wire load, the same as in the netlist
-WIRE_PAD     = 20e-15
-WIRE_GATE    = 10e-15
-WIRE_NODE    = 2e-15
+# wire estimates, as in the netlist
+WIRE_PAD       = 20e-15
+WIRE_GATE      = 10e-15
+WIRE_NODE      = 2e-15
 
 # Untimed devices get half their own need. They only turn a final device off, and
 # the shifter's skew starts them early. With the faster pMOS chain the half share
 # cost 12% more VDDH current than full devices on a 0110 pattern at tt.
-SHARE        = 0.5
-PMOS_SHARE   = 0.5
-DEVICES      = {"n": "sg13_hv_nmos", "p": "sg13_hv_pmos"}
-ORDER        = ("Xp1_n", "Xp1_p", "Xp2_n", "Xp2_p", "Xp3_n", "Xp3_p",
-                "Xn1_n", "Xn1_p", "Xn2_n", "Xn2_p", "Xf_p", "Xf_n")
+SHARE          = 0.5
+PMOS_SHARE     = 0.5
+
+# devices in netlist order
+DEVICES        = {"n": "sg13_hv_nmos", "p": "sg13_hv_pmos"}
+ORDER          = ("Xp1_n", "Xp1_p", "Xp2_n", "Xp2_p", "Xp3_n", "Xp3_p",
+                  "Xn1_n", "Xn1_p", "Xn2_n", "Xn2_p", "Xf_p", "Xf_n")
 
 
 class SizingError(RuntimeError):
@@ -42,7 +47,7 @@ class SizingError(RuntimeError):
 
 
 def bandwidth(edge):
-    # a single pole's 20-80% time is tau ln 4
+    # single pole, 20-80% in tau ln 4
     return math.log(4) / (2 * math.pi * edge)
 
 
@@ -111,7 +116,7 @@ class Settled:
 
 
 def settle_stage(load, frequency, devices, shares, tolerance=TOLERANCE, limit=PASS_LIMIT):
-    # every device is sized for its own edge, its partner sits off on the same node
+    # own edge per device, partner off
     if len(devices) != len(shares) or not devices:
         raise SizingError("one share per device is needed")
     for figures, share in zip(devices, shares):
@@ -161,7 +166,7 @@ def settle(load, frequency, gm_per_um, cdd_per_um, cdd_fixed=0.0, tolerance=TOLE
 # ------------------------------------------------------------------------------
 
 def fingers(width, finger_max=FINGER_MAX, grid=FINGER_GRID, minimum=WIDTH_MIN):
-    # one finger up to finger_max, else an even count, finger width rounded up to the grid
+    # finger count and grid
     if not width > 0:
         raise SizingError(f"width {width} is not positive")
     width = max(width, minimum)
@@ -192,7 +197,7 @@ def size_stage(name, timed, load, frequency, figures, share):
 
 
 def size_chain(prefix, final, load, frequency, figures, share, first_load, stage_limit=STAGE_LIMIT):
-    # backwards from the final gate, the turn-on edge alternates between pull-down and pull-up
+    # backwards from the final gate
     timed = "n" if final == "p" else "p"
     stages = []
     load += WIRE_GATE
@@ -200,7 +205,7 @@ def size_chain(prefix, final, load, frequency, figures, share, first_load, stage
         stage = size_stage("", timed, load, frequency, figures, share)
         stages.append(stage)
 
-        # the first stage sees a rising shifter output, so its nMOS must be the timed device
+        # End on an nMOS-timed stage, because the shifter output that drives it rises.
         if stage.cin <= first_load and timed == "n":
             break
         if stage.cin > first_load and stage.cin >= load:
@@ -218,7 +223,7 @@ def size_chain(prefix, final, load, frequency, figures, share, first_load, stage
 
 
 def share_first(chains, frequency, figures, share, first_load):
-    # one first stage for both shifter outputs, sized for the heavier load
+    # shared first stage, heavier load
     load = max(chain[0].load for chain in chains)
     for chain in chains:
         first = chain[0]
@@ -241,9 +246,8 @@ def size_output(figures, load=1e-12, edge=200e-12, first_load=FIRST_LOAD, share=
     final = size_stage("Xf", "both", load + WIRE_PAD, frequency, figures, share)
     gates = {kind: figures[kind].cgg_fixed + final.widths[kind][0] * figures[kind].cgg for kind in ("n", "p")}
 
-    # Each chain has its own edge target. The pMOS chain has one stage more and a
-    # slower final device, so its stages are set faster until the edges bench
-    # shows equal pad delays at tt.
+    # Size the pMOS chain for a faster edge, because it has one stage more and a
+    # slower final device. Both targets were set for equal pad delays at tt.
     nmos_chain = size_chain("n", "n", gates["n"], bandwidth(gate_edge), figures, share, first_load, stage_limit)
     pmos_chain = size_chain("p", "p", gates["p"], bandwidth(pmos_gate_edge), figures, pmos_share, first_load,
                             stage_limit)

@@ -13,11 +13,11 @@ from pathlib import Path
 
 import numpy as np
 
-CORNERS = ("tt", "ss", "ff", "sf", "fs")
-STEP = 0.01
-COLUMNS = ("vgs_V", "id_A_per_um", "gm_S_per_um", "gm_id_per_V", "gds_S_per_um",
-           "cgg_F_per_um", "cdd_F_per_um", "ft_Hz", "cgg_fixed_F", "cdd_fixed_F")
-SCALED = ("id_A_per_um", "gm_S_per_um", "gds_S_per_um", "cgg_F_per_um", "cdd_F_per_um")
+CORNERS   = ("tt", "ss", "ff", "sf", "fs")
+STEP      = 0.01
+COLUMNS   = ("vgs_V", "id_A_per_um", "gm_S_per_um", "gm_id_per_V", "gds_S_per_um",
+             "cgg_F_per_um", "cdd_F_per_um", "ft_Hz", "cgg_fixed_F", "cdd_fixed_F")
+SCALED    = ("id_A_per_um", "gm_S_per_um", "gds_S_per_um", "cgg_F_per_um", "cdd_F_per_um")
 OPERATING = ("ids", "gm", "gds", "cgg", "cgsol", "cgdol", "cdd", "cjd", "fug")
 
 # slope sweeps and a narrow check, all with 5 um fingers
@@ -186,7 +186,7 @@ def reduce(values, device, width):
     if ids[-1] <= 0 or gm[-1] <= 0 or np.any(cgg <= 0) or np.any(cdd <= 0):
         raise TableError(f"unexpected sign in {device.name} operating point")
 
-    # total gate capacitance checked against the model's own fug
+    # Cgg check against fug
     on = ids > 1e-3 * ids[-1]
     mismatch = np.max(np.abs(gm[on] / (2 * math.pi * cgg[on]) / column["fug"][on] - 1))
     if mismatch > 1e-4:
@@ -218,7 +218,7 @@ def per_micron(narrow, wide):
 
 
 def scaling(table, check, vdd):
-    # predict the narrow device at the switching point and the on-state
+    # switching point and on-state
     rows = [int(round(vdd / 2 / STEP)), int(round(vdd / STEP))]
     width = WIDTH_CHECK[0]
     worst = {}

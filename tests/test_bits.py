@@ -9,12 +9,12 @@ from leeward import bits
 from leeward.prbs import prbs
 from leeward.waveform import ColumnError, Waveform, WaveformError
 
-UI = 1e-9
-RAMP = 100e-12
-LEAD = 2e-9
-VDDL = 1.2
-VDDH = 3.3
-DELAY = 700e-12
+UI      = 1e-9
+RAMP    = 100e-12
+LEAD    = 2e-9
+VDDL    = 1.2
+VDDH    = 3.3
+DELAY   = 700e-12
 PATTERN = prbs(7)
 
 

@@ -1,10 +1,6 @@
 # ------------------------------------------------------------------------------
 # test_controller.py   directed Icarus check of the leeward_test controller
 # ------------------------------------------------------------------------------
-# Compiles rtl/*.sv with tests/cases/controller_tb.sv (iverilog -g2012), runs it
-# once with vvp, and checks each named case the bench prints as
-#   CHECK <name> PASS|FAIL <details>
-# A missing iverilog or vvp fails the tests; nothing is skipped. About a second.
 
 import re
 import shutil
@@ -13,30 +9,30 @@ from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-RTL = ROOT / "rtl"
+ROOT  = Path(__file__).resolve().parents[1]
+RTL   = ROOT / "rtl"
 BENCH = ROOT / "tests" / "cases" / "controller_tb.sv"
 
-# Every case the bench must report, and what it covers.
+# cases the bench must report
 CASES = {
-    "reset_no_x_clocks_stopped": "outputs known at once in reset, no clock running",
-    "reset_no_x_ring_stopped": "outputs and Gray count known after reset, ring_clk stopped",
-    "ring_held_low": "dead ring held low: count 0, pass 0, done 1",
-    "ring_held_high": "dead ring held high: count 0, pass 0, done 1",
-    "limits_inclusive_at_zero": "limit_lo = count = limit_hi passes",
-    "window_len_0": "window_len 0: count 0 and done",
-    "window_len_1": "window_len 1: count within 1",
-    "ring_625mhz_count": "625 MHz ring, 31 % duty, 500 ns window: count within 1",
-    "ring_1g25_count": "1.25 GHz ring: count within 1",
+    "reset_no_x_clocks_stopped":     "outputs known at once in reset, no clock running",
+    "reset_no_x_ring_stopped":       "outputs and Gray count known after reset, ring_clk stopped",
+    "ring_held_low":                 "dead ring held low: count 0, pass 0, done 1",
+    "ring_held_high":                "dead ring held high: count 0, pass 0, done 1",
+    "limits_inclusive_at_zero":      "limit_lo = count = limit_hi passes",
+    "window_len_0":                  "window_len 0: count 0 and done",
+    "window_len_1":                  "window_len 1: count within 1",
+    "ring_625mhz_count":             "625 MHz ring, 31 % duty, 500 ns window: count within 1",
+    "ring_1g25_count":               "1.25 GHz ring: count within 1",
     "ring_290mhz_tester_1mhz_count": "290 MHz ring, 1 MHz tester, window 255: count within 1",
-    "pass_count_below_lo": "count below limit_lo fails",
-    "pass_count_above_hi": "count above limit_hi fails",
-    "pass_count_inside": "count inside the limits passes",
-    "count_wraps_mod_2_16": "count is the difference mod 2^16",
-    "ring_stopped_in_window": "ring stopped in the window: done in time",
-    "test_en_dropped_mid_window": "test_en dropped mid-window: done in time",
-    "start_soon_after_test_en": "start soon after test_en: done in time",
-    "no_x_on_outputs_after_reset": "no unknown output at any tester edge after reset",
+    "pass_count_below_lo":           "count below limit_lo fails",
+    "pass_count_above_hi":           "count above limit_hi fails",
+    "pass_count_inside":             "count inside the limits passes",
+    "count_wraps_mod_2_16":          "count is the difference mod 2^16",
+    "ring_stopped_in_window":        "ring stopped in the window: done in time",
+    "test_en_dropped_mid_window":    "test_en dropped mid-window: done in time",
+    "start_soon_after_test_en":      "start soon after test_en: done in time",
+    "no_x_on_outputs_after_reset":   "no unknown output at any tester edge after reset",
 }
 
 LINE = re.compile(r"^CHECK (\S+) (PASS|FAIL)\s*(.*)$")
@@ -72,7 +68,7 @@ def bench_run(tmp_path_factory):
 
 
 def test_rtl_compiles_clean(bench_run):
-    # iverilog -Wall must have nothing to say about the RTL itself.
+    # no warnings on rtl/
     rtl_lines = [line for line in bench_run["compile"].splitlines()
                  if "rtl/" in line or "rtl\\" in line]
     assert not rtl_lines, "\n".join(rtl_lines)

@@ -13,13 +13,13 @@ from leeward import eye
 from leeward.eye import EyeError
 from leeward.prbs import prbs
 
-UI = 1e-9
+UI    = 1e-9
 SWING = 3.3
-RAMP = 100e-12
-LEAD = 2e-9
+RAMP  = 100e-12
+LEAD  = 2e-9
 START = 20e-9
-BITS = prbs(7)
-ROOT = Path(__file__).parent.parent
+BITS  = prbs(7)
+ROOT  = Path(__file__).parent.parent
 
 
 # ------------------------------------------------------------------------------

@@ -9,16 +9,16 @@ from leeward import function
 from leeward.prbs import prbs
 from leeward.waveform import Waveform, WaveformError
 
-VDDL = 1.2
-VDDH = 3.3
-UI = 1e-9
-STEP = 10e-12
-STOP = 470e-9
-EDGE = 40e-12
+VDDL    = 1.2
+VDDH    = 3.3
+UI      = 1e-9
+STEP    = 10e-12
+STOP    = 470e-9
+EDGE    = 40e-12
 PATTERN = prbs(7)
-RING = 2.0e-9
-TESTER = 10e-9
-WINDOW = 25
+RING    = 2.0e-9
+TESTER  = 10e-9
+WINDOW  = 25
 
 
 def nrz(t, bits, swing, delay):

@@ -47,20 +47,22 @@ written to `scaling_<corner>.txt`.
 
 `chain.py` reads the hv tables and applies the rules below.
 
-| Quantity       | Rule                                                                                        |
-|----------------|---------------------------------------------------------------------------------------------|
-| Bandwidth      | f = ln 4 / (2 pi t), with t = 200 ps as the 20-80 % design target                           |
-| Edge gm        | 2 pi f (C_load + Cdd) for each device's own edge, from Cdd = 0 until the residual < 1e-6    |
-| Cdd of an edge | the driving device on (VGS = VDD) plus the other device off (VGS = 0)                       |
-| Timed width    | edge gm over gm per micron at VGS = VDD, VDS = VDD/2                                        |
-| Untimed width  | the share (1.0) times its own edge gm over its gm per micron                                |
-| Final stage    | both devices timed, each from the 1 pF load and its own edge, no forced ratio               |
-| Chain stages   | timed device alternates backwards from the final gate, nMOS pulls gp down, pMOS pulls gn up |
-| Stage input    | Cgg of both devices averaged over the 0 to VDD swing                                        |
-| Chain end      | the first stage with an input of 15 fF or below whose timed device is its nMOS              |
-| First stage    | one size for both chains, sized for the heavier of the two first-stage loads                |
-| Fingers        | one finger up to 5 um, else an even count of at most 5 um each                              |
-| Finger grid    | finger width rounded up to 0.05 um, total width at least 0.30 um                            |
+| Quantity       | Rule                                                                                            |
+|----------------|-------------------------------------------------------------------------------------------------|
+| Bandwidth      | f = ln 4 / (2 pi t) for a 20-80 % edge time t                                                   |
+| Edge targets   | 200 ps at the pad, 120 ps in the nMOS chain and 60 ps in the pMOS chain                         |
+| Edge gm        | 2 pi f (C_load + Cdd) for each device's own edge, from Cdd = 0 until the residual is below 1e-6 |
+| Cdd of an edge | the driving device on (VGS = VDD) plus the other device off (VGS = 0)                           |
+| Timed width    | edge gm over gm per micron at VGS = VDD, VDS = VDD/2                                            |
+| Untimed width  | the share (0.5) times its own edge gm over its gm per micron                                    |
+| Final stage    | both devices timed, each from the pad load and its own edge, no forced ratio                    |
+| Chain stages   | timed device alternates backwards from the final gate, nMOS pulls gp down, pMOS pulls gn up     |
+| Stage input    | Cgg of both devices averaged over the 0 to VDD swing                                            |
+| Chain end      | the first stage with an input of 25 fF or below whose timed device is its nMOS                  |
+| First stage    | one size for both chains, from the heavier load, the nMOS chain target and the larger share     |
+| Wire load      | 20 fF on the pad, 10 fF on each final gate and 2 fF on every other chain node                   |
+| Fingers        | one finger up to 5 um, else an even count of at most 5 um each                                  |
+| Finger grid    | finger width rounded up to 0.05 um, total width at least 0.30 um                                |
 
 The two devices of a stage share their output node, and each loads the other's edge with its off-state drain. Both
 edge gm values are therefore iterated together, and the loop is rejected when the largest eigenvalue of its gain
@@ -68,65 +70,59 @@ matrix (2 pi f Cdd/gm per device) reaches 1. The loop stops on the fixed-point r
 under 0.1 % ends about 0.1 % short of the fixed point (12.558 mS instead of 12.570 mS with Cdd/gm = 79.6 fF/mS, 1 pF
 and 1 GHz).
 
-The first stage sees a rising shifter output, so its nMOS must be the timed device. This makes the pMOS chain count
-odd and the nMOS chain count even. A chain whose input is already below 15 fF at a pMOS-timed stage gets one more
-stage. The device names in the output follow the netlist, and a chain length that does not fit the netlist's three
-and two stages is an error.
+The first stage sees a rising shifter output, and its nMOS must be the timed device. This makes the pMOS chain count
+odd and the nMOS chain count even. A chain whose input is already below 25 fF at a pMOS-timed stage gets one more
+stage. A chain that has not ended after six stages, or whose input above 25 fF does not fall below its load, is an
+error. The device names in the output follow the netlist, and a chain length that does not fit the netlist's three and
+two stages is an error as well.
 
-The untimed share is 1.0 because the final pMOS turns off through three stages while the final nMOS turns on through
-two, and the 200 ps skew covers only about one stage delay. The table below gives the simulated charge that passed
-through the final device which should have been off, for three shares at tt and ss (section 4 gives the bench).
-
-| Share | Rise, tt (fC) | Fall, tt (fC) | Rise, ss (fC) | Fall, ss (fC) | Fall edge, ss (ps) |
-|-------|---------------|---------------|---------------|---------------|--------------------|
-| 0.5   | 737           | 3066          | 816           | 3230          | 409                |
-| 0.75  | 76            | 548           | 60            | 741           | 240                |
-| 1.0   | 65            | 110           | 51            | 145           | 216                |
-
-The load charge is about 3.4 pC at tt. With a share of 0.5 both final devices conduct for about 0.7 ns at every
-falling edge at tt, and the crowbar current then slows the fall itself.
+The pMOS chain has one stage more than the nMOS chain and drives the slower final device. Its stages are therefore
+sized for a faster edge, and the two targets were set until the edges bench showed equal pad delays at tt. An untimed
+device only turns a final device off, and the shifter's skew starts it early, so it is sized for half its own edge gm.
+With the faster pMOS chain this half share drew 12 % more VDDH current than full devices on a 0110 pattern at tt.
 
 ## 4 Result
 
-`make -f sizing/sizing.mk sizing` with the typical tables (tt, 25 C, 3.3 V) gives the devices below. The same lines
-are written to `build/sizing/chain.txt` with the loop figures of each device.
+`make sizing` with the typical tables (tt, 25 C, 3.3 V) gives the devices below. The same lines are written to
+`build/sizing/chain.txt` with the loop figures of each device, and the load includes the wire estimate.
 
 | Device | Chain | Role    | Width (um) | Fingers | L (um) | Load (fF) | Edge gm (mS) |
 |--------|-------|---------|------------|---------|--------|-----------|--------------|
-| Xp1_n  | pMOS  | timed   | 0.50       | 1       | 0.45   | 12.6      | 0.096        |
-| Xp1_p  | pMOS  | untimed | 1.05       | 1       | 0.40   | 12.6      | 0.097        |
-| Xp2_n  | pMOS  | untimed | 0.85       | 1       | 0.45   | 22.7      | 0.169        |
-| Xp2_p  | pMOS  | timed   | 1.85       | 1       | 0.40   | 22.7      | 0.170        |
-| Xp3_n  | pMOS  | timed   | 4.25       | 1       | 0.45   | 119.1     | 0.864        |
-| Xp3_p  | pMOS  | untimed | 9.40       | 2       | 0.40   | 119.1     | 0.872        |
-| Xn1_n  | nMOS  | timed   | 0.50       | 1       | 0.45   | 12.6      | 0.096        |
-| Xn1_p  | nMOS  | untimed | 1.05       | 1       | 0.40   | 12.6      | 0.097        |
-| Xn2_n  | nMOS  | untimed | 2.25       | 1       | 0.45   | 63.1      | 0.460        |
-| Xn2_p  | nMOS  | timed   | 5.00       | 1       | 0.40   | 63.1      | 0.464        |
-| Xf_p   | final | timed   | 79.20      | 16      | 0.40   | 1000.0    | 7.294        |
-| Xf_n   | final | timed   | 35.60      | 8       | 0.45   | 1000.0    | 7.225        |
+| Xp1_n  | pMOS  | timed   | 2.20       | 1       | 0.45   | 36.0      | 0.444        |
+| Xp1_p  | pMOS  | untimed | 2.40       | 1       | 0.40   | 36.0      | 0.445        |
+| Xp2_n  | pMOS  | untimed | 3.80       | 1       | 0.45   | 59.1      | 1.543        |
+| Xp2_p  | pMOS  | timed   | 17.40      | 4       | 0.40   | 59.1      | 1.609        |
+| Xp3_n  | pMOS  | timed   | 16.40      | 4       | 0.45   | 130.3     | 3.346        |
+| Xp3_p  | pMOS  | untimed | 18.20      | 4       | 0.40   | 130.3     | 3.367        |
+| Xn1_n  | nMOS  | timed   | 2.20       | 1       | 0.45   | 36.0      | 0.444        |
+| Xn1_p  | nMOS  | untimed | 2.40       | 1       | 0.40   | 36.0      | 0.445        |
+| Xn2_n  | nMOS  | untimed | 2.25       | 1       | 0.45   | 74.5      | 0.915        |
+| Xn2_p  | nMOS  | timed   | 10.20      | 4       | 0.40   | 74.5      | 0.934        |
+| Xf_p   | final | timed   | 80.00      | 16      | 0.40   | 1020.0    | 7.440        |
+| Xf_n   | final | timed   | 36.40      | 8       | 0.45   | 1020.0    | 7.370        |
 
-The shared first stage presents 3.7 fF to each shifter output. The gates gp and gn carry 119.1 fF and 63.1 fF.
-
-These widths were simulated in the output stage netlist, with its wire capacitances, and 1 pF on the pad. The inputs
-in_p and in_n were complementary 3.3 V ramps of 150 ps, every rising ramp starting 200 ps after the falling ramp of
-the other input. Delays are taken from the 50 % point of the rising input to the 50 % point of the pad. The table
-below gives the isolated edges, and the edges of 1 Gb/s data were within 6 ps of them.
-
-| Corner          | Rise 20-80 % (ps) | Fall 80-20 % (ps) | in_p to pad rise (ps) | in_n to pad fall (ps) |
-|-----------------|-------------------|-------------------|-----------------------|-----------------------|
-| tt, 3.3 V, 25 C | 171               | 160               | 574                   | 462                   |
-| ss, 3.0 V, 85 C | 243               | 216               | 790                   | 632                   |
-
-Both edges stay under 300 ps at ss, and the 200 ps design target is kept. The pad rise comes 112 ps (tt) to 158 ps
-(ss) later than the fall because the pMOS chain has one stage more.
+The shared first stage presents 8.6 fF to each shifter output. The final devices put 120.3 fF on gp and 64.5 fF on gn.
+The output stage netlist carries these widths, finger counts and lengths.
 
 ## 5 Running
 
-The target `sizing` in `sizing.mk` rebuilds the tables and the stage into `build/sizing/` in about 3 s. The variables
-`SIZING_CORNER`, `SIZING_TEMP`, `SIZING_VDDH`, `SIZING_VDDL`, `SIZING_LENGTHS`, `SIZING_EDGE`, `SIZING_FIRST`,
-`SIZING_SHARE` and `SIZING_BUILD` select the corner, temperature, supplies, drawn lengths, edge target, first-stage
-load, untimed share and output folder.
+The target `sizing` of `sizing.mk` rebuilds the tables and the stage into `build/sizing/` in about 3 s. The make
+variables below select its options.
+
+| Variable         | Default                             | Option                          |
+|------------------|-------------------------------------|---------------------------------|
+| `SIZING_CORNER`  | tt                                  | corner                          |
+| `SIZING_TEMP`    | 25                                  | temperature in C                |
+| `SIZING_VDDH`    | 3.3                                 | hv supply in V                  |
+| `SIZING_VDDL`    | 1.2                                 | lv supply in V                  |
+| `SIZING_LENGTHS` | sg13_hv_nmos=0.45 sg13_hv_pmos=0.40 | drawn lengths in um             |
+| `SIZING_EDGE`    | 200e-12                             | pad edge target in s            |
+| `SIZING_NEDGE`   | 120e-12                             | nMOS chain edge target in s     |
+| `SIZING_PEDGE`   | 60e-12                              | pMOS chain edge target in s     |
+| `SIZING_FIRST`   | 25e-15                              | largest first stage input in F  |
+| `SIZING_SHARE`   | 0.5                                 | untimed share in the nMOS chain |
+| `SIZING_PSHARE`  | 0.5                                 | untimed share in the pMOS chain |
+| `SIZING_BUILD`   | build/sizing                        | output folder                   |
 
 The tests run with `python3 -m pytest tests/test_sizing.py tests/test_sizing_tables.py tests/test_output_widths.py`.
 The last two files run ngspice on the kit, and `test_output_widths.py` compares every device of the output stage
