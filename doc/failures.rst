@@ -80,3 +80,6 @@ and 27 ps at fs_hot, for 12% more VDDH current on a 0110 pattern at tt.
 * A ``.meas ... param`` line is evaluated twice in a deck with a ``.control``
   block that runs the analysis, and fails the second time. Decks that must
   write waveforms compute their figures in the post script or in ``.control``.
+* The ring deck's operating point did not converge at ss_hot (gmin and source
+  stepping both failed, full run of 2026-12-25). Nodesets on pad, ret and the
+  two shifter outputs of each ring now start it with pad low.
