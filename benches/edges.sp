@@ -35,6 +35,8 @@ Xret ret vddl 0 ring_load
 .meas tran pre_f_s trig v(din) val={vdd/2} fall=2 targ v(xdut.inn) val={vdd/2} rise=2
 .meas tran ls_r_s  trig v(xdut.inn) val={vdd/2} fall=2 targ v(xdut.ls_p) val={vddh/2} rise=2
 .meas tran ls_f_s  trig v(xdut.inn) val={vdd/2} rise=2 targ v(xdut.ls_n) val={vddh/2} rise=2
+.meas tran lsh_s   trig v(xdut.inp) val={vdd/2} rise=2 targ v(xdut.ls_p) val={vddh/2} rise=2
+.meas tran lsl_s   trig v(xdut.inp) val={vdd/2} fall=2 targ v(xdut.ls_p) val={vddh/2} fall=2
 .meas tran out_r_s trig v(xdut.ls_p) val={vddh/2} rise=2 targ v(pad) val={vddh/2} rise=2
 .meas tran out_f_s trig v(xdut.ls_n) val={vddh/2} rise=2 targ v(pad) val={vddh/2} fall=2
 
@@ -47,6 +49,8 @@ Xret ret vddl 0 ring_load
 .meas tran shift_ps param='max(ls_r_s,ls_f_s)*1e12'
 .meas tran chain_ps param='max(out_r_s,out_f_s)*1e12'
 .meas tran skew_ps  param='abs(tplh_s-tphl_s)*1e12'
+.meas tran shift_tplh_ps param='lsh_s*1e12'
+.meas tran shift_tphl_ps param='lsl_s*1e12'
 
 
 .end

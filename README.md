@@ -44,8 +44,8 @@ The top cell `leeward_drive` has the following ports.
 
 ## 3 Results
 
-The figures below come from `signoff run signoff/leeward.toml` on the schematic, with estimated wire loads, on
-2026-12-25 (the run of `.ci/run` on a clean clone of commit 56492e8, report in `build/signoff/leeward/`). No block is
+The figures below come from `signoff run signoff/leeward.toml` on the schematic, with estimated wire loads, in the
+run of `.ci/run` on a clean clone of commit ab5ca9d on 2026-12-25 (SIGNOFF OPEN, 5 min 18 s on 8 cores). No block is
 drawn yet, so no figure is from an extracted layout. Duty-cycle distortion is the worst of 10 fixed-seed mismatch
 samples at each corner.
 
@@ -61,13 +61,22 @@ samples at each corner.
 | static current, din high         | at most 2 uA   |        | 0.202  | ff_hot           |
 | power, PRBS7 at 1 Gb/s           | at most 14 mW  | 6.10   |        | tt               |
 | whole-circuit errors             | 0              | 0      | 0      | every corner     |
-| ring cycles in 40 ns             | at least 8     |        |        |                  |
-| ring period against loop delays  | at most 10%    |        |        |                  |
+| ring cycles in 40 ns             | at least 8     | 19     | 12     | ss_hot           |
+| ring period against loop delays  | at most 10%    | 1.91   | 2.65   | ss_cold          |
 | eye width at 1.5 Gb/s (stretch)  | at least 0.8 UI | 0.988 | 0.941  | ss_hot           |
 | rise at tt (stretch)             | at most 200 ps | 148    |        | tt               |
 
-The project's own row pad_edge_skew holds |tpLH - tpHL| at the pad to 30 ps at every corner. It was 7.3 ps at tt and
-27.1 ps at fs_hot. The propagation delay leaves 31 ps at ss_hot, which is thin for the extracted core.
+The level shifter alone has a tpLH of 393 ps and a tpHL of 156 ps at ss_hot (edges bench, `signoff sim` of the same
+tree). Because both pad edges start from a rising shifter output, the pad's |tpLH - tpHL| was 18.6 ps there. The
+project's own row pad_edge_skew holds it to 30 ps at every corner, and the run above gave 7.3 ps at tt and 27.1 ps at
+fs_hot. The propagation delay leaves 31 ps at ss_hot, which is thin for the extracted core. The ring period at tt
+was 1761 ps, with ret high for 971 ps, and 3291 ps at ss_hot.
+
+The eye below is the tt run's pad waveform, plotted by `doc/plot_eye.py`. The falling edge shows a shoulder near
+2.6 V, where the final pMOS is still turning off as the NMOS turns on. It costs fall time (165 ps against a 148 ps
+rise at tt) and some crowbar power, both inside their limits.
+
+![pad eye at tt](doc/eye_tt.png)
 
 The rows of the Verilog-A model, the controller's bench and reset test and its OpenROAD flow have no bench yet. They
 stand in `signoff/pending` with every other open item, and `signoff run` prints them as open.
