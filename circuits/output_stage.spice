@@ -30,8 +30,8 @@ Xn2_n gn n1   vss  vss  sg13_hv_nmos w=2.25u l=0.45u ng=1  $ untimed, half share
 Xn2_p gn n1   vddh vddh sg13_hv_pmos w=10.2u l=0.40u ng=4  $ timed, pulls the final NMOS gate up in 120 ps
 
 * final stage
-Xf_p pad gp vddh vddh sg13_hv_pmos w=80u   l=0.40u ng=16 $ 200 ps 20-80% rise into 1 pF at tt
-Xf_n pad gn vss  vss  sg13_hv_nmos w=36.4u l=0.45u ng=8  $ 200 ps 80-20% fall into 1 pF at tt
+Xf_p pad gp vddh vddh sg13_hv_pmos w=80u   l=0.40u ng=16 $ loop target 200 ps 20-80% rise into 1 pF
+Xf_n pad gn vss  vss  sg13_hv_nmos w=36.4u l=0.45u ng=8  $ loop target 200 ps 80-20% fall into 1 pF
 
 * estimated wire load, also in the sizing loop
 Cw_p1  p1  vss 2f
