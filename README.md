@@ -69,8 +69,8 @@ samples at each corner.
 The level shifter alone has a tpLH of 393 ps and a tpHL of 156 ps at ss_hot (edges bench, `signoff sim` of the same
 tree). Because both pad edges start from a rising shifter output, the pad's |tpLH - tpHL| was 18.6 ps there. The
 project's own row pad_edge_skew holds it to 30 ps at every corner, and the run above gave 7.3 ps at tt and 27.1 ps at
-fs_hot. The propagation delay leaves 31 ps at ss_hot, which is thin for the extracted core. The ring period at tt
-was 1761 ps, with ret high for 971 ps, and 3291 ps at ss_hot.
+fs_hot. The propagation delay leaves 31 ps at ss_hot, which is thin for the extracted core. The ring period was 2131 ps at tt,
+with ret high for 1185 ps, 1761 ps at ff_hot and 3291 ps at ss_hot.
 
 The eye below is the tt run's pad waveform, plotted by `doc/plot_eye.py`. The falling edge shows a shoulder near
 2.6 V, where the final pMOS is still turning off as the NMOS turns on. It costs fall time (165 ps against a 148 ps
