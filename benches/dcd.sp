@@ -11,8 +11,8 @@ Vddl  vddl  0 {vdd}
 Vddh  vddh  0 {vddh}
 Vcore vcore 0 {vdd}
 
-* stimulus 0101, inverted to 1010 by the source inverter
-Vstim stim 0 PWL(0 0 0.98n 0 1.02n {vdd} 1.98n {vdd} 2n 0) r=0
+* stimulus 0101 with equal 40 ps edges, inverted to 1010 by the source inverter
+Vstim stim 0 PWL(0 0 0.48n 0 0.52n {vdd} 1.48n {vdd} 1.52n 0 2n 0) r=0
 Xsrc stim din vcore 0 data_source
 Vten test_en 0 0
 

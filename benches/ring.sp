@@ -2,8 +2,8 @@
 * ring.sp   test ring, closed, beside an open copy of its loop
 * ------------------------------------------------------------------------------
 * The closed ring starts when test_en rises at 5 ns. The open copy has the same
-* blocks and loads, with its loopback input driven from a source inverter, and
-* gives the rising and falling loop delays that the period is held against.
+* blocks and loads with its loop cut at the loopback input, and gives the rising
+* and falling loop delays that the period is held against.
 
 .param vdd=1.2 vddh=3.3
 .include ../circuits/leeward_drive.spice
@@ -25,9 +25,11 @@ Xdut din test_en pad ret vddl vddh 0 leeward_drive
 Cload pad 0 1p
 Xret ret vcore 0 ring_load
 
-* open copy, loopback input falls at 20 ns and rises at 30 ns
-Vloop loop 0 PWL(0 0 20n 0 20.04n {vdd} 30n {vdd} 30.04n 0)
-Xsrc_l loop lb_open vcore 0 data_source
+* open copy, loopback input falls at 20 ns and rises at 30 ns. A return buffer
+* of its own drives it, so it sees the same driver and edges as ret does.
+Vloop loop 0 PWL(0 {vddh} 20n {vddh} 20.15n 0 30n 0 30.15n {vddh})
+Rloop loop loop_r 50
+Xsrc_l loop_r lb_open vcore 0 return_buffer
 Xpre_o din vddl lb_open inp_o inn_o vddl 0 predriver
 Xls_o  inp_o inn_o ls_p_o ls_n_o vddh 0 level_shifter
 Xout_o ls_p_o ls_n_o pad_o vddh 0 output_stage

@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 * din comes from a 1.2 V inverter, itself fed through 50 ohm by a source with
 * 40 ps edges. ret is loaded by the controller's clock input where the
-* controller itself is not in the bench.
+* controller itself is not in the bench, 8 fF in all as in controller.inc.
 
 .subckt data_source in out vddl vss
 Rsrc in in_r 50
@@ -13,7 +13,7 @@ Cw_out out vss 10f
 .ends data_source
 
 .subckt ring_load in vddl vss
-Xr_n nc in vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1 $ clock pin of the divider flip-flop
-Xr_p nc in vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1 $ clock pin of the divider flip-flop
-Cw_in in vss 10f
+Xr_n nc in vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1 $ with Xr_p 6.4 fF, three flip-flop clock pins
+Xr_p nc in vddl vddl sg13_lv_pmos w=2u l=0.13u ng=1 $ with Xr_n 6.4 fF, three flip-flop clock pins
+Cw_in in vss 2f
 .ends ring_load

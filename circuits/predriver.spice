@@ -3,8 +3,8 @@
 * ------------------------------------------------------------------------------
 * sel = din while test_en is low and sel = not ret while it is high. A phase
 * splitter, an inverter beside an always-on transmission gate, feeds two equal
-* drivers, so inp and inn leave within a few ps of each other with equally
-* sharp edges. A transmission gate straight into the shifter gates left inp
+* drivers, so inp and inn have equally sharp edges and leave within 15 to 32 ps
+* of each other over the corners. A transmission gate straight into the shifter gates left inp
 * with a slow top and made the shifter's two sides unequal.
 
 .subckt predriver din test_en ret inp inn vddl vss
@@ -18,7 +18,7 @@ Xte_n ten_n test_en vss  vss  sg13_lv_nmos w=0.5u l=0.13u ng=1 $ static, not tim
 Xte_p ten_n test_en vddl vddl sg13_lv_pmos w=1u   l=0.13u ng=1 $ static, not timed
 
 * data NAND, n1 = !(din & ten_n)
-Xa_n1 n1 din   xa   vss  sg13_lv_nmos w=3u l=0.13u ng=1 $ fanout 3 into the output NAND
+Xa_n1 n1 din   xa   vss  sg13_lv_nmos w=3u l=0.13u ng=1 $ fanout 2 into the output NAND
 Xa_n2 xa ten_n vss  vss  sg13_lv_nmos w=3u l=0.13u ng=1 $ stack at twice the inverter width
 Xa_p1 n1 din   vddl vddl sg13_lv_pmos w=3u l=0.13u ng=1 $ equal rise and fall with the stack
 Xa_p2 n1 ten_n vddl vddl sg13_lv_pmos w=3u l=0.13u ng=1 $ static input
@@ -36,13 +36,13 @@ Xc_p1 sel n1 vddl vddl sg13_lv_pmos w=8u l=0.13u ng=2 $ equal rise and fall with
 Xc_p2 sel n2 vddl vddl sg13_lv_pmos w=8u l=0.13u ng=2 $ equal rise and fall with the stack
 
 * phase splitter
-Xs_n sel_b sel  vss  vss  sg13_lv_nmos w=4u l=0.13u ng=1 $ fanout 3 into a driver
+Xs_n sel_b sel  vss  vss  sg13_lv_nmos w=4u l=0.13u ng=1 $ fanout 2 into a driver
 Xs_p sel_b sel  vddl vddl sg13_lv_pmos w=8u l=0.13u ng=2 $ ratio 2 for equal edges
 Xt_n sel_d vddl sel  vss  sg13_lv_nmos w=4u l=0.13u ng=1 $ always on, delay equal to Xs
 Xt_p sel_d vss  sel  vddl sg13_lv_pmos w=8u l=0.13u ng=2 $ always on, passes the high level
 
 * drivers into the shifter gates
-Xp_n inp sel_b vss  vss  sg13_lv_nmos w=10u l=0.13u ng=2 $ about 100 fF of shifter gate at fanout 3
+Xp_n inp sel_b vss  vss  sg13_lv_nmos w=10u l=0.13u ng=2 $ 75 fF of shifter gate and wire at fanout 2
 Xp_p inp sel_b vddl vddl sg13_lv_pmos w=20u l=0.13u ng=4 $ ratio 2 for equal edges
 Xi_n inn sel_d vss  vss  sg13_lv_nmos w=10u l=0.13u ng=2 $ equal to the inp driver
 Xi_p inn sel_d vddl vddl sg13_lv_pmos w=20u l=0.13u ng=4 $ equal to the inp driver
