@@ -51,9 +51,11 @@ project and was run; *waits* names the part that must be built first.
      - Predriver gates form the first stages of the taper and the shifter
        drives only the first gate-chain stage.
      - Covered now by the edges bench, which prints pre_ps, shift_ps and
-       chain_ps, and the propagation_delay row at every corner. The segments
-       exceed their budgets (section on results in the README) while the
-       total meets the limit.
+       chain_ps, and the propagation_delay row at every corner. Every
+       segment exceeds its budget while the total meets the limit: at tt
+       187, 237 and 351 ps against 120, 200 and 250 ps, and at ss_hot 291,
+       403 and 486 ps against 200, 350 and 450 ps (``signoff sim`` of the
+       edges bench at commit e637a44), 1169 ps in all.
    * - DR-5
      - A divider reset released on ring/8 deadlocks, and a clock gate misses
        0.8 ns.

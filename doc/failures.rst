@@ -41,7 +41,7 @@ for inn, because the gate's output NAND drove both loads through the
 transmission gate. The shifter's two sides then switched unequally and the pad
 showed 90 ps of tpLH - tpHL at tt (hand). A phase splitter now feeds two equal
 drivers, an inverter beside a small transmission gate, and inp and inn leave
-within 22 ps at every corner.
+within 15 ps (ff_hot) to 32 ps (ss_hot) of each other (hand, five corners).
 
 4. Propagation delay at ss_hot, attempts
 ----------------------------------------
@@ -70,7 +70,8 @@ to the shifter's load within six stages when the devices that only turn a
 final device off were sized at their full need. The loop now sets 120 ps for
 the NMOS chain and 60 ps for the pMOS chain, and sizes the turn-off devices at
 half their need. tpLH - tpHL at the pad is then 7 ps at tt, 19 ps at ss_hot
-and 27 ps at fs_hot, for 12% more VDDH current on a 0110 pattern at tt.
+and 27 ps at fs_hot (hand, edges deck), for 12% more VDDH current on a 0110
+pattern at tt (hand).
 
 6. Bench traps
 --------------
@@ -83,3 +84,18 @@ and 27 ps at fs_hot, for 12% more VDDH current on a 0110 pattern at tt.
 * The ring deck's operating point did not converge at ss_hot (gmin and source
   stepping both failed, full run of 2026-12-25). Nodesets on pad, ret and the
   two shifter outputs of each ring now start it with pad low.
+
+7. Bench faults found at review
+-------------------------------
+
+* The 1010 stimulus of the dcd bench had a 40 ps rising and a 20 ps falling
+  edge, the falling one off the bit boundary by 10 ps, so the source itself
+  added about 5 ps of duty-cycle distortion. Both edges are now 40 ps and
+  centred. The worst sample moved from 40.2 ps at ss_cold to 42.2 ps at
+  ss_hot (``signoff sim``, commit e637a44).
+* The ring bench's open copy took its loopback input from a 4x source
+  inverter, a stronger driver than the return buffer that drives ret in the
+  closed ring, and the bench's ret load (15 fF) was larger than the
+  controller's 8 fF. The open loop is now driven by a return buffer of its own
+  and the load is 8 fF. The period error fell from 1.9 to 0.46% at tt and is
+  at most 0.62% over the corners (``signoff sim``, commit e637a44).

@@ -47,30 +47,31 @@ The top cell `leeward_drive` has the following ports.
 The figures below come from `signoff run signoff/leeward.toml` on the schematic, with estimated wire loads, in the
 run of `.ci/run` on a clean clone of commit ab5ca9d on 2026-12-25 (SIGNOFF OPEN, 5 min 18 s on 8 cores). No block is
 drawn yet, so no figure is from an extracted layout. Duty-cycle distortion is the worst of 10 fixed-seed mismatch
-samples at each corner.
+samples at each corner. The dcd and ring benches were corrected after that run (commit e637a44), so their rows come
+from `signoff sim` of each bench at all five corners on that commit.
 
 | Row                              | Limit          | tt     | Worst  | Worst corner     |
 |----------------------------------|----------------|--------|--------|------------------|
 | pad 20-80% rise into 1 pF        | at most 300 ps | 148    | 217    | ss_hot           |
 | pad 80-20% fall into 1 pF        | at most 300 ps | 165    | 229    | ss_hot           |
 | propagation delay                | at most 1200 ps| 762    | 1169   | ss_hot           |
-| duty-cycle distortion, 1010      | at most 60 ps  | 18.8   | 40.2   | ss_cold sample 8 |
+| duty-cycle distortion, 1010      | at most 60 ps  | 19.1   | 42.2   | ss_hot sample 6  |
 | PRBS7 eye width at 1 Gb/s        | at least 0.85 UI | 0.992 | 0.970 | fs_hot          |
 | PRBS7 eye height at 1 Gb/s       | at least 85%   | 99.9   | 99.3   | ss_hot           |
 | static current, din low          | at most 2 uA   |        | 0.213  | ff_hot           |
 | static current, din high         | at most 2 uA   |        | 0.202  | ff_hot           |
 | power, PRBS7 at 1 Gb/s           | at most 14 mW  | 6.10   |        | tt               |
 | whole-circuit errors             | 0              | 0      | 0      | every corner     |
-| ring cycles in 40 ns             | at least 8     | 19     | 12     | ss_hot           |
-| ring period against loop delays  | at most 10%    | 1.91   | 2.65   | ss_cold          |
+| ring cycles in 40 ns             | at least 8     | 18     | 12     | ss_hot           |
+| ring period against loop delays  | at most 10%    | 0.46   | 0.62   | ss_cold          |
 | eye width at 1.5 Gb/s (stretch)  | at least 0.8 UI | 0.988 | 0.941  | ss_hot           |
 | rise at tt (stretch)             | at most 200 ps | 148    |        | tt               |
 
 The level shifter alone has a tpLH of 393 ps and a tpHL of 156 ps at ss_hot (edges bench, `signoff sim` of the same
 tree). Because both pad edges start from a rising shifter output, the pad's |tpLH - tpHL| was 18.6 ps there. The
 project's own row pad_edge_skew holds it to 30 ps at every corner, and the run above gave 7.3 ps at tt and 27.1 ps at
-fs_hot. The propagation delay leaves 31 ps at ss_hot, which is thin for the extracted core. The ring period was 2131 ps at tt,
-with ret high for 1185 ps, 1761 ps at ff_hot and 3291 ps at ss_hot.
+fs_hot. The propagation delay leaves 31 ps at ss_hot, which is thin for the extracted core. The ring period was 2105 ps at tt,
+with ret high for 1170 ps, 1742 ps at ff_hot and 3248 ps at ss_hot.
 
 The eye below is the tt run's pad waveform, plotted by `doc/plot_eye.py`. The falling edge shows a shoulder near
 2.6 V, where the final pMOS is still turning off as the NMOS turns on. It costs fall time (165 ps against a 148 ps
