@@ -21,10 +21,4 @@ Xp_out  mid   out_n vddh vddh sg13_hv_pmos w=8u l=0.40u ng=2 $ mirror of Xp_outn
 Xl_outn out_n inp mid_n vddh sg13_hv_pmos w=8u l=0.40u ng=2 $ equal to the pull-up, weak while its input is high
 Xl_out  out   inn mid   vddh sg13_hv_pmos w=8u l=0.40u ng=2 $ mirror of Xl_outn
 
-* estimated wire load
-Cw_out  out   vss 4f
-Cw_outn out_n vss 4f
-Cw_mid  mid   vss 1f
-Cw_midn mid_n vss 1f
-
 .ends level_shifter

@@ -1,0 +1,269 @@
+# ------------------------------------------------------------------------------
+# level_shifter.py   layout of the cross-coupled level shifter
+# ------------------------------------------------------------------------------
+
+import os
+import sys
+from pathlib import Path
+
+KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"
+sys.path[:0] = [str(KIT / "python"), str(KIT / "python" / "pycell4klayout-api" / "source" / "python")]
+
+import klayout.db as db  # noqa: E402
+import sg13g2_pycell_lib  # noqa: E402, F401
+
+# ------------------------------------------------------------------------------
+# Device table
+# ------------------------------------------------------------------------------
+# One row per mirror pair, in um. ng must stay even, so that both outer strips
+# of a device are its source and the device is symmetric about its centre.
+
+DEVICES = {
+    #  role        pcell     w      l     ng
+    "pulldown": ("nmosHV", 30.0,  0.45, 10),  # Xn_out, Xn_outn
+    "pullup":   ("pmosHV",  8.0,  0.40,  2),  # Xp_out, Xp_outn
+    "limiter":  ("pmosHV",  8.0,  0.40,  2),  # Xl_out, Xl_outn
+}
+
+# ------------------------------------------------------------------------------
+# Floorplan clearances
+# ------------------------------------------------------------------------------
+
+RAIL      = 2.0    # supply strap height, Metal1 and Metal2
+TAP       = 1.0    # tap diffusion height, 1 um for NBL.a
+TAP_INSET = 0.70   # tap end to cell edge, for NW.e1 and TGO.a
+GAP       = 0.30   # metal to metal
+STRAP     = 1.00   # drain strap height, short to keep load off out
+TRACK     = 0.40   # cross-coupling track width, Metal2
+RISER     = 0.60   # drain riser width, Metal2
+STUB      = 0.30   # gate stub width, Metal1
+PAIR_GAP  = 0.80   # active gap at the centre line
+STACK_GAP = 0.80   # active gap between pull-up and limiter
+MARGIN    = 0.60   # device extent to cell edge
+GRID      = 0.005
+
+layout = db.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+top = layout.create_cell("level_shifter")
+
+
+def layer(number, datatype=0):
+    return layout.layer(number, datatype)
+
+
+ACTIV, GATPOLY, CONT = layer(1), layer(5), layer(6)
+METAL1, VIA1, METAL2 = layer(8), layer(19), layer(10)
+METAL1_PIN, METAL2_PIN = layer(8, 2), layer(10, 2)
+NWELL, THICK_OX = layer(31), layer(44)
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+def rect(target, x0, y0, x1, y1):
+    top.shapes(target).insert(db.DBox(snap(min(x0, x1)), snap(y0), snap(max(x0, x1)), snap(y1)))
+
+
+def pcell(name, **params):
+    """Counts stay integers, which via_stack needs; sizes go as strings."""
+    values = {key: value if isinstance(value, int) else str(value) for key, value in params.items()}
+    cell = layout.create_cell(name, "SG13_dev", values)
+    if cell is None or cell.bbox().empty():
+        sys.exit(f"level_shifter.py: PCell {name} {values} was not drawn")
+    return cell
+
+
+def boxes(cell, target):
+    found = []
+    shapes = cell.begin_shapes_rec(target)
+    while not shapes.at_end():
+        found.append(shapes.shape().dbbox().transformed(shapes.dtrans()))
+        shapes.next()
+    return sorted(found, key=lambda box: (box.left, box.bottom))
+
+
+def place(cell, x, y):
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(snap(x), snap(y))))
+
+
+def via_column(x, y0, y1):
+    """Metal1 to Metal2 vias centred on x, as many as fit between y0 and y1."""
+    rows = max(1, int((y1 - y0 - 0.1 + 0.22) / 0.41))
+    stack = pcell("via_stack", b_layer="Metal1", t_layer="Metal2", vn_columns=1, vn_rows=rows)
+    if len(boxes(stack, VIA1)) != rows:
+        sys.exit(f"level_shifter.py: via_stack drew no {rows} vias")
+    place(stack, x, (y0 + y1) / 2)
+
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+
+
+class Device:
+    def __init__(self, role):
+        kind, width, length, fingers = DEVICES[role]
+        finger = round(width / fingers, 3)
+        if fingers % 2 or finger < 0.3 or abs(finger * 100 - round(finger * 100)) > 1e-6:
+            sys.exit(f"level_shifter.py: {role} needs even ng and fingers of at least 0.3 um on a 10 nm grid")
+        self.cell = pcell(kind, w=f"{width}u", l=f"{length}u", ng=fingers)
+        self.active = max(boxes(self.cell, ACTIV), key=lambda box: box.area())
+        self.strips = [box for box in boxes(self.cell, METAL1) if box.height() >= finger - 1e-6]
+        self.gates = boxes(self.cell, GATPOLY)
+        self.width = self.active.width()
+        self.height = self.active.height()
+
+    def put(self, x, y):
+        """Place with the active's lower left at (x, y) and return the strip centres."""
+        place(self.cell, x, y)
+        self.x, self.y = x, y
+        return [x + box.center().x for box in self.strips]
+
+    def gate_bar(self, below):
+        """Join the fingers with a poly bar, one contact each, under a Metal1 bar."""
+        left = self.x + self.gates[0].left
+        right = self.x + self.gates[-1].right
+        if below:
+            edge = self.y + min(gate.bottom for gate in self.gates)
+            poly = (edge - 0.36, edge)
+        else:
+            edge = self.y + max(gate.top for gate in self.gates)
+            poly = (edge, edge + 0.36)
+        rect(GATPOLY, left, poly[0], right, poly[1])
+        for gate in self.gates:
+            middle = self.x + gate.center().x
+            rect(CONT, middle - 0.08, poly[0] + 0.10, middle + 0.08, poly[0] + 0.26)
+        metal = (poly[0] + 0.06, poly[0] + 0.30)
+        rect(METAL1, left, metal[0], right, metal[1])
+        return metal
+
+
+pulldown = Device("pulldown")
+pullup = Device("pullup")
+limiter = Device("limiter")
+
+# ------------------------------------------------------------------------------
+# Rows
+# ------------------------------------------------------------------------------
+
+# bottom to top: vss strap, pull-downs, gate bar, two tracks, gate bars, pull-ups
+nmos_bottom  = RAIL + 0.4
+nmos_top     = nmos_bottom + pulldown.height
+nmos_bar_top = nmos_top + 0.18 + 0.30
+track_low    = nmos_bar_top + GAP + 0.2 + 0.15
+track_high   = track_low + TRACK + GAP
+pmos_bottom  = track_high + TRACK / 2 + GAP + 0.48
+pmos_top     = pmos_bottom + max(pullup.height, limiter.height)
+vddh_bottom  = pmos_top + 0.4
+cell_top     = vddh_bottom + RAIL + 0.2
+
+# NWell 0.72 under the pMOS active, 0.62 for NW.c1 and a margin
+nwell_bottom = pmos_bottom - 0.72
+
+# inner active edges, distance from the centre line
+pullup_inner  = PAIR_GAP / 2
+limiter_inner = pullup_inner + pullup.width + STACK_GAP
+half          = max(PAIR_GAP / 2 + pulldown.width, limiter_inner + limiter.width) + MARGIN
+
+# ------------------------------------------------------------------------------
+# Halves
+# ------------------------------------------------------------------------------
+# The out side is drawn at x < 0 and the out_n side as its mirror image. Every
+# device keeps R0, so only positions and wires are mirrored.
+
+riser_x = {}
+stub_x = {}
+for side, (drain, gate) in ((-1, ("out", "inn")), (1, ("out_n", "inp"))):
+
+    def origin(inner, device):
+        return inner if side > 0 else -inner - device.width
+
+    # pull-down, sources to vss, drains to the Metal2 strap
+    strips = pulldown.put(origin(PAIR_GAP / 2, pulldown), nmos_bottom)
+    for x in strips[0::2]:
+        rect(METAL1, x - 0.08, RAIL, x + 0.08, nmos_bottom)
+    for x in strips[1::2]:
+        via_column(x, nmos_bottom, nmos_top)
+    strap = (nmos_top - 0.1 - min(STRAP, pulldown.height - 0.2), nmos_top - 0.1)
+    rect(METAL2, strips[1] - 0.1, strap[0], strips[-2] + 0.1, strap[1])
+    rect(METAL2_PIN, strips[1] - 0.1, strap[0], strips[-2] + 0.1, strap[1])
+    top.shapes(METAL2_PIN).insert(db.DText(drain, db.DTrans(snap((strips[1] + strips[-2]) / 2), snap(sum(strap) / 2))))
+    bar = pulldown.gate_bar(below=False)
+    rect(METAL1, side * half, bar[0], side * (PAIR_GAP / 2 + pulldown.width / 2), bar[1])
+    rect(METAL1_PIN, side * half, bar[0], side * (half - 0.3), bar[1])
+    top.shapes(METAL1_PIN).insert(db.DText(gate, db.DTrans(snap(side * (half - 0.15)), snap(sum(bar) / 2))))
+
+    # pull-up, sources to vddh, drain to mid
+    up = pullup.put(origin(pullup_inner, pullup), pmos_bottom)
+    for x in up[0::2]:
+        rect(METAL1, x - 0.08, pmos_bottom + pullup.height, x + 0.08, vddh_bottom)
+    stub_x[side] = up[len(up) // 2]
+    pullup.gate_bar(below=True)
+
+    # limiter, drain to out, source to mid
+    lim = limiter.put(origin(limiter_inner, limiter), pmos_bottom)
+    short = min(limiter.height, pullup.height)
+    split = pmos_bottom + short / 2
+    for x in lim[1::2]:
+        via_column(x, pmos_bottom, split - 0.2)
+    for x in lim[0::2]:
+        via_column(x, split + 0.2, pmos_bottom + limiter.height)
+    for x in up[1::2]:
+        via_column(x, split + 0.2, pmos_bottom + pullup.height)
+    mid = lim[0::2] + up[1::2]
+    rect(METAL2, min(mid) - 0.1, split + 0.3, max(mid) + 0.1, pmos_bottom + short - 0.1)
+    lim_bar = limiter.gate_bar(below=True)
+
+    # drain riser from the strap to the limiter
+    riser_x[side] = lim[len(lim) // 2]
+    rect(METAL2, riser_x[side] - RISER / 2, strap[0], riser_x[side] + RISER / 2, split - 0.3)
+
+    # gate riser at the limiter's outer edge, clear of the drain riser
+    gate_x = side * (limiter_inner + limiter.width)
+    rect(METAL1, gate_x - STUB / 2, bar[0], gate_x + STUB / 2, lim_bar[1])
+    rect(METAL1, gate_x, lim_bar[0], riser_x[side], lim_bar[1])
+
+# ------------------------------------------------------------------------------
+# Cross-coupling
+# ------------------------------------------------------------------------------
+# The only departure from the mirror: out crosses on the lower track and out_n on
+# the upper one, each from its own riser to the far pull-up's gate stub.
+
+for side, track in ((-1, track_low), (1, track_high)):
+    far = -side
+    rect(METAL2, riser_x[side] + side * RISER / 2, track - TRACK / 2, stub_x[far] + far * 0.2, track + TRACK / 2)
+    via_column(stub_x[far], track - 0.1, track + 0.1)
+    rect(METAL1, stub_x[far] - STUB / 2, track - 0.15, stub_x[far] + STUB / 2, pmos_bottom - 0.24)
+
+# ------------------------------------------------------------------------------
+# Supplies and wells
+# ------------------------------------------------------------------------------
+
+width = 2 * half
+tap = snap(width - 2 * TAP_INSET)
+place(pcell("ptap1", w=f"{tap}u", l=f"{TAP}u"), -tap / 2, (RAIL - TAP) / 2)
+place(pcell("ntap1", w=f"{tap}u", l=f"{TAP}u"), -tap / 2, vddh_bottom + (RAIL - TAP) / 2)
+for bottom, name in ((0.0, "vss"), (vddh_bottom, "vddh")):
+    rect(METAL1, -half, bottom, half, bottom + RAIL)
+    rect(METAL2, -half, bottom, half, bottom + RAIL)
+    columns = int((width - 0.8) / 0.82) + 1
+    for column in range(columns):
+        via_column((column - (columns - 1) / 2) * 0.82, bottom + 0.2, bottom + RAIL - 0.2)
+    rect(METAL2_PIN, -half, bottom, half, bottom + RAIL)
+    top.shapes(METAL2_PIN).insert(db.DText(name, db.DTrans(0, snap(bottom + RAIL / 2))))
+
+rect(NWELL, -half, nwell_bottom, half, cell_top)
+rect(THICK_OX, -half, 0, half, cell_top)
+
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+
+out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/level_shifter.gds")
+out.parent.mkdir(parents=True, exist_ok=True)
+layout.cleanup()
+layout.write(str(out))
+box = top.dbbox()
+print(f"level_shifter: {box.width():.2f} x {box.height():.2f} um, {out}")
