@@ -34,4 +34,14 @@ Xret ret vcore 0 ring_load
 .meas tran tplh_ps param='(tr4-dr4)*1e12'
 .meas tran tphl_ps param='(tf4-df4)*1e12'
 
+* final gates, both below 0.5 V of drive between the edges
+.meas tran poff_f when v(xdut.xout.gp)={vddh-0.5} rise=4
+.meas tran non_f  when v(xdut.xout.gn)=0.5 rise=4
+.meas tran noff_r when v(xdut.xout.gn)=0.5 fall=4
+.meas tran pon_r  when v(xdut.xout.gp)={vddh-0.5} fall=4
+.meas tran dead_fall_ps param='(non_f-poff_f)*1e12'
+.meas tran dead_rise_ps param='(pon_r-noff_r)*1e12'
+.meas tran dead_ps      param='min(non_f-poff_f,pon_r-noff_r)*1e12'
+.meas tran skew_ps      param='abs((tr4-dr4)-(tf4-df4))*1e12'
+
 .end

@@ -254,7 +254,7 @@ def main(argv=None):
         if note:
             print(f"# {name}: {note}")
         for key, value in figures.items():
-            print(f"{name}.{key} = {value}")
+            print(f"{name}_{key} = {value}")
         if failures and not status:
             status = 1
     return status

@@ -45,7 +45,7 @@ def run(capsys, *arguments):
 def figures(output, cell):
     values = {}
     for line in output.splitlines():
-        if line.startswith(f"{cell}."):
+        if line.startswith(f"{cell}_"):
             key, value = line[len(cell) + 1:].split(" = ")
             values[key] = float(value)
     return values
@@ -130,7 +130,7 @@ def test_missing_file(tmp_path, capsys):
     status, output, error = run(capsys, tmp_path / "absent.gds", clean)
     assert status == 2
     assert "absent.gds: no such file" in error
-    assert "clean.wide_space_violations = 0" in output
+    assert "clean_wide_space_violations = 0" in output
 
 
 def test_empty_top_cell(tmp_path, capsys):
@@ -182,5 +182,5 @@ def test_command_line_status(tmp_path):
     passed = subprocess.run([sys.executable, script, clean], capture_output=True, text=True)
     failed = subprocess.run([sys.executable, script, tmp_path / "absent.gds"], capture_output=True, text=True)
     assert passed.returncode == 0, passed.stderr
-    assert "clean.wide_space_violations = 0" in passed.stdout
+    assert "clean_wide_space_violations = 0" in passed.stdout
     assert failed.returncode != 0
