@@ -4,20 +4,22 @@
 
 PYTHON ?= python3
 CONFIG := signoff/leeward.toml
+CORE   := signoff/core.toml
 BENCHES_TT := edges dcd eye eye_fast ring function
 
-.PHONY: all build test check tt signoff clean
+.PHONY: all build test check tt signoff crossings clean
 
 all: build
 
 include sizing/sizing.mk
 include rtl/rtl.mk
+include layout/layout.mk
 
 # ------------------------------------------------------------------------------
 # Build from source
 # ------------------------------------------------------------------------------
 
-build: sizing rtl
+build: sizing rtl layout
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -32,6 +34,28 @@ tt: build
 
 signoff: build
 	signoff run $(CONFIG)
+	signoff run $(CORE)
+
+# ------------------------------------------------------------------------------
+# Crossings of the operating ranges that no corner or sweep reaches
+# ------------------------------------------------------------------------------
+# ff_hot_low is ff at 1.08 V and 3.0 V, 85 C; ss_high is ss at 1.32 V and 3.6 V,
+# 85 C; ff_cold is ff at 1.32 V and 3.6 V, -20 C, the fastest ring.
+
+CROSSINGS := ff_hot_low:ff_hot:vdd=1.08,vddh=3.0 ss_high:ss_hot:vdd=1.32,vddh=3.6 ff_cold:ff_hot:temp=-20
+
+crossings: build
+	@mkdir -p build/crossings
+	@for item in $(CROSSINGS); do \
+	    name=$${item%%:*}; rest=$${item#*:}; corner=$${rest%%:*}; points=$${rest#*:}; \
+	    at=$$(echo $$points | sed 's/,/ --at /g; s/^/--at /'); \
+	    for bench in edges ring; do \
+	        signoff sim $(CONFIG) $$bench --corner $$corner $$at --samples 0 | tee build/crossings/$$name.$$bench.txt || exit 1; \
+	    done; \
+	    for bench in shifter stage; do \
+	        signoff sim $(CORE) $$bench --corner $$corner $$at --samples 0 | tee build/crossings/$$name.$$bench.txt || exit 1; \
+	    done; \
+	done
 
 # the test command of the README and of CI
 check: test signoff

@@ -10,15 +10,15 @@
 .subckt level_shifter inp inn out out_n vddh vss
 
 * pull-downs, gate drive from VDDL
-Xn_outn out_n inp vss vss sg13_hv_nmos w=30u l=0.45u ng=10 $ beats the stack at ss_cold, 1.08 V gate drive
-Xn_out  out   inn vss vss sg13_hv_nmos w=30u l=0.45u ng=10 $ mirror of Xn_outn
+Xn_outn out_n inp vss vss sg13_hv_nmos w=48u l=0.45u ng=12 $ beats the stack at ss_cold, 1.08 V gate drive
+Xn_out  out   inn vss vss sg13_hv_nmos w=48u l=0.45u ng=12 $ mirror of Xn_outn
 
 * cross-coupled pull-ups
-Xp_outn mid_n out   vddh vddh sg13_hv_pmos w=8u l=0.40u ng=2 $ with the limiter, a rising output lags its input by 230 ps at tt
-Xp_out  mid   out_n vddh vddh sg13_hv_pmos w=8u l=0.40u ng=2 $ mirror of Xp_outn
+Xp_outn mid_n out   vddh vddh sg13_hv_pmos w=6u l=0.40u ng=2 $ with the limiter, a rising output lags its input by 230 ps at tt
+Xp_out  mid   out_n vddh vddh sg13_hv_pmos w=6u l=0.40u ng=2 $ mirror of Xp_outn
 
 * limiters
-Xl_outn out_n inp mid_n vddh sg13_hv_pmos w=8u l=0.40u ng=2 $ equal to the pull-up, weak while its input is high
-Xl_out  out   inn mid   vddh sg13_hv_pmos w=8u l=0.40u ng=2 $ mirror of Xl_outn
+Xl_outn out_n inp mid_n vddh sg13_hv_pmos w=6u l=0.40u ng=2 $ equal to the pull-up, weak while its input is high
+Xl_out  out   inn mid   vddh sg13_hv_pmos w=6u l=0.40u ng=2 $ mirror of Xl_outn
 
 .ends level_shifter

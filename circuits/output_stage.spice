@@ -5,33 +5,35 @@
 * by the level shifter's out and the NMOS chain by out_n, so each pad edge is
 * started by a rising shifter output and both edges carry the same shifter delay.
 * While both shifter outputs are low both final devices are off and the pad
-* capacitance holds the level for that short time. Turn-off edges start early,
-* from the falling shifter output.
+* capacitance holds the level for that short time.
 *
-* Widths are those printed by the self-loading loop (make sizing). Timed devices
-* make the turn-on edge of the final device and get their full gm; untimed
-* devices get half. The pMOS chain has one stage more, so its stages are sized
-* for 60 ps edges against 120 ps in the NMOS chain.
+* The stage is break-before-make by timing alone. A turn-off edge starts from
+* the falling shifter output, ahead of the rising output that starts the
+* turn-on, and the devices that make it (turn-off in the notes) are full
+* strength. On a falling pad the pMOS chain has three stages to the NMOS
+* chain's two, so Xn1_n is kept small to hold the final NMOS back until gp is
+* up. The loop width is the self-loading loop's first cut (make sizing); the
+* widths drawn were then set with the edges bench at tt, ss and sf, 85 C.
 
 .subckt output_stage in_p in_n pad vddh vss
 
 * pMOS gate chain, three stages
-Xp1_n p1 in_p vss  vss  sg13_hv_nmos w=2.2u  l=0.45u ng=1  $ timed, shared first stage for equal shifter loads
-Xp1_p p1 in_p vddh vddh sg13_hv_pmos w=2.4u  l=0.40u ng=1  $ untimed, half share
-Xp2_n p2 p1   vss  vss  sg13_hv_nmos w=3.8u  l=0.45u ng=1  $ untimed, half share
-Xp2_p p2 p1   vddh vddh sg13_hv_pmos w=17.4u l=0.40u ng=4  $ timed, 60 ps edge into Xp3
-Xp3_n gp p2   vss  vss  sg13_hv_nmos w=16.4u l=0.45u ng=4  $ timed, pulls the final pMOS gate down in 60 ps
-Xp3_p gp p2   vddh vddh sg13_hv_pmos w=18.2u l=0.40u ng=4  $ untimed, half share
+Xp1_n p1 in_p vss  vss  sg13_hv_nmos w=3.1u  l=0.45u ng=1  $ loop 2.2u, low trip, p1 falls early on a rising out
+Xp1_p p1 in_p vddh vddh sg13_hv_pmos w=6u    l=0.40u ng=2  $ loop 2.4u, turn-off, p1 up as soon as out starts to fall
+Xp2_n p2 p1   vss  vss  sg13_hv_nmos w=7.7u  l=0.45u ng=2  $ loop 3.8u, turn-off, twice the half share
+Xp2_p p2 p1   vddh vddh sg13_hv_pmos w=13.4u l=0.40u ng=4  $ loop 17.4u, lighter than the loop to unload p1
+Xp3_n gp p2   vss  vss  sg13_hv_nmos w=17u   l=0.45u ng=4  $ loop 16.4u, pulls the final pMOS gate down
+Xp3_p gp p2   vddh vddh sg13_hv_pmos w=27.6u l=0.40u ng=8  $ loop 18.2u, turn-off, gp up before the NMOS turns on
 
 * NMOS gate chain, two stages
-Xn1_n n1 in_n vss  vss  sg13_hv_nmos w=2.2u  l=0.45u ng=1  $ timed, shared first stage for equal shifter loads
-Xn1_p n1 in_n vddh vddh sg13_hv_pmos w=2.4u  l=0.40u ng=1  $ untimed, half share
-Xn2_n gn n1   vss  vss  sg13_hv_nmos w=2.25u l=0.45u ng=1  $ untimed, half share
-Xn2_p gn n1   vddh vddh sg13_hv_pmos w=10.2u l=0.40u ng=4  $ timed, pulls the final NMOS gate up in 120 ps
+Xn1_n n1 in_n vss  vss  sg13_hv_nmos w=1.7u  l=0.45u ng=1  $ loop 2.2u, small, delays the final NMOS turn-on
+Xn1_p n1 in_n vddh vddh sg13_hv_pmos w=6u    l=0.40u ng=2  $ loop 2.4u, turn-off
+Xn2_n gn n1   vss  vss  sg13_hv_nmos w=8u    l=0.45u ng=2  $ loop 2.25u, turn-off, gn down before gp falls
+Xn2_p gn n1   vddh vddh sg13_hv_pmos w=10.6u l=0.40u ng=4  $ loop 10.2u, pulls the final NMOS gate up
 
 * final stage
-Xf_p pad gp vddh vddh sg13_hv_pmos w=80u   l=0.40u ng=16 $ loop target 200 ps 20-80% rise into 1 pF
-Xf_n pad gn vss  vss  sg13_hv_nmos w=36.4u l=0.45u ng=8  $ loop target 200 ps 80-20% fall into 1 pF
+Xf_p pad gp vddh vddh sg13_hv_pmos w=80u   l=0.40u ng=16 $ loop 80u, 200 ps 20-80% rise into 1 pF at tt
+Xf_n pad gn vss  vss  sg13_hv_nmos w=36.4u l=0.45u ng=8  $ loop 36.4u, 200 ps 80-20% fall into 1 pF at tt
 
 * estimated wire load, also in the sizing loop
 Cw_p1  p1  vss 2f

@@ -9,11 +9,11 @@
 
 * thick-gate input inverter on VDDL
 Xh_n rb pad vss  vss  sg13_hv_nmos w=1u l=0.45u ng=1 $ strong at any pad high, kept small on the pad
-Xh_p rb pad vddl vddl sg13_hv_pmos w=6u l=0.40u ng=2 $ under 0.4 V of overdrive at ss_cold
+Xh_p rb pad vddl vddl sg13_hv_pmos w=12u l=0.40u ng=2 $ about 0.3 V of overdrive at ss, 1.08 V, -20 C
 
 * restoring inverter
-Xl_n ret rb vss  vss  sg13_lv_nmos w=2u l=0.13u ng=1 $ drives the loopback gate and the controller
-Xl_p ret rb vddl vddl sg13_lv_pmos w=4u l=0.13u ng=1 $ ratio 2 for equal edges
+Xl_n ret rb vss  vss  sg13_lv_nmos w=3u l=0.13u ng=1 $ low trip point, so ret falls as soon as rb lifts
+Xl_p ret rb vddl vddl sg13_lv_pmos w=1.5u l=0.13u ng=1 $ rb falls hard on a rising pad, so this side can be weak
 
 * estimated wire load
 Cw_rb  rb  vss 2f
