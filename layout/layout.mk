@@ -2,7 +2,7 @@
 # layout.mk   drawn core blocks and own rule measurement
 # ------------------------------------------------------------------------------
 
-LAYOUT_CELLS  ?= level_shifter
+LAYOUT_CELLS  ?= level_shifter output_stage
 LAYOUT_BUILD  ?= build/layout
 LAYOUT_PYTHON ?= python3
 
