@@ -1,8 +1,9 @@
 # ------------------------------------------------------------------------------
 # plot_layout.py   picture of a drawn cell for the README
 # ------------------------------------------------------------------------------
-# Generates doc/level_shifter.png:
+# Generates doc/level_shifter.png and doc/output_stage.png:
 #   python3 doc/plot_layout.py build/layout/level_shifter.gds --out doc/level_shifter.png
+#   python3 doc/plot_layout.py build/layout/output_stage.gds --out doc/output_stage.png
 
 import argparse
 import os

@@ -65,7 +65,7 @@ GATE_ZONE  = 0.80   # final active bottom to bottom ring
 GATE_BAR   = 1.00   # final gate bar height, Metal2
 TOP_GAP    = 0.60   # final active top to top ring
 PAD_BAND   = 2.00   # pad strap above the rings, Metal2 and Metal3
-BAND       = 1.50   # gp and gn riser width, Metal2
+BAND       = 1.40   # gp and gn riser width, Metal2, under two drain pitches
 PLATE_GAP  = 0.80   # between wide plates of one metal
 WELL_GAP   = 0.70   # NWell to substrate tie, NW.f1
 WELL_OVER  = 0.70   # NWell beyond the final pMOS ring, NW.e1
@@ -423,15 +423,20 @@ n_stub, n_last = draw_chain(GATE_CHAINS["gn"], n_frame)
 # Straight up from the last pMOS drain strap, across the vddh rail and the
 # bottom ring, into the final gate bar.
 
+# The wire is centred on a drain strip of that pMOS, so that it covers the strip's
+# via column instead of leaving a notch beside it.
+
 bands = []
 for device, (gate_left, gate_right) in ((p_last, p_gate), (n_last, n_gate)):
     frame = device.frame
-    low, high = sorted((frame.x(device.drains[0]), frame.x(device.drains[-1])))
-    middle = (low + high) / 2
-    middle = min(max(middle, gate_left + BAND / 2), gate_right - BAND / 2)
+    drains = sorted(frame.x(u) for u in device.drains)
+    centre = min(max((drains[0] + drains[-1]) / 2, gate_left + BAND / 2), gate_right - BAND / 2)
+    middle = min(drains, key=lambda x: abs(x - centre))
+    if not gate_left <= middle <= gate_right:
+        sys.exit(f"output_stage.py: no drain of {device.name} lies under the final gate bar")
     rect(METAL2, middle - BAND / 2, device.y + 0.1, middle + BAND / 2, final_bottom - 0.25)
-    rect(METAL2, min(low, middle - BAND / 2) - 0.1, device.y + 0.1, max(high, middle + BAND / 2) + 0.1,
-         device.y + 0.1 + STRAP)
+    rect(METAL2, min(drains[0], middle - BAND / 2) - 0.1, device.y + 0.1,
+         max(drains[-1], middle + BAND / 2) + 0.1, device.y + 0.1 + STRAP)
     bands.append((middle - BAND / 2 - GAP - 0.2, middle + BAND / 2 + GAP + 0.2))
 
 # ------------------------------------------------------------------------------
