@@ -35,12 +35,4 @@ Xn2_p gn n1   vddh vddh sg13_hv_pmos w=10.6u l=0.40u ng=4  $ loop 10.2u, pulls t
 Xf_p pad gp vddh vddh sg13_hv_pmos w=80u   l=0.40u ng=16 $ loop 80u, 200 ps 20-80% rise into 1 pF at tt
 Xf_n pad gn vss  vss  sg13_hv_nmos w=36.4u l=0.45u ng=8  $ loop 36.4u, 200 ps 80-20% fall into 1 pF at tt
 
-* estimated wire load, also in the sizing loop
-Cw_p1  p1  vss 2f
-Cw_p2  p2  vss 2f
-Cw_gp  gp  vss 10f
-Cw_n1  n1  vss 2f
-Cw_gn  gn  vss 10f
-Cw_pad pad vss 20f
-
 .ends output_stage

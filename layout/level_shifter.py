@@ -20,9 +20,9 @@ import sg13g2_pycell_lib  # noqa: E402, F401
 
 DEVICES = {
     #  role        pcell     w      l     ng
-    "pulldown": ("nmosHV", 30.0,  0.45, 10),  # Xn_out, Xn_outn
-    "pullup":   ("pmosHV",  8.0,  0.40,  2),  # Xp_out, Xp_outn
-    "limiter":  ("pmosHV",  8.0,  0.40,  2),  # Xl_out, Xl_outn
+    "pulldown": ("nmosHV", 48.0,  0.45, 12),  # Xn_out, Xn_outn
+    "pullup":   ("pmosHV",  6.0,  0.40,  2),  # Xp_out, Xp_outn
+    "limiter":  ("pmosHV",  6.0,  0.40,  2),  # Xl_out, Xl_outn
 }
 
 # ------------------------------------------------------------------------------
