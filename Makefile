@@ -58,7 +58,7 @@ crossings: build
 	done
 
 # the test command of the README and of CI
-check: test signoff
+check: test rules signoff
 
 clean:
 	rm -rf build
