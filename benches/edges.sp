@@ -18,6 +18,10 @@ Vten test_en 0 0
 * device under test
 Xdut din test_en pad ret vddl vddh 0 leeward_drive
 Cload pad 0 1p
+
+* din starts low. The nodesets steer the operating point to that state,
+* because the latch in the level shifter can leave it undecided.
+.nodeset v(pad)=0 v(ret)=0 v(xdut.ls_p)=0 v(xdut.ls_n)={vddh}
 Xret ret vddl 0 ring_load
 
 .tran 2p 10n

@@ -20,6 +20,10 @@ Vten test_en 0 0
 * device under test
 Xdut din test_en pad ret vddl vddh 0 leeward_drive
 Cload pad 0 1p
+
+* din starts high. The nodesets steer the operating point to that state,
+* because the latch in the level shifter can leave it undecided.
+.nodeset v(pad)={vddh} v(ret)={vdd} v(xdut.ls_p)={vddh} v(xdut.ls_n)=0
 Xret ret vcore 0 ring_load
 
 .save pad vddl vddh vddl#branch vddh#branch

@@ -35,6 +35,10 @@ Xsrc_g go start vcore 0 data_source
 * device under test and its controller
 Xdut din test_en pad ret vddl vddh 0 leeward_drive
 Cload pad 0 1p
+
+* din starts high. The nodesets steer the operating point to that state,
+* because the latch in the level shifter can leave it undecided.
+.nodeset v(pad)={vddh} v(ret)={vdd} v(xdut.ls_p)={vddh} v(xdut.ls_n)=0
 Xctl ret test_en tester_clk rst_n start done pass
 + c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 vcore 0
 + leeward_controller window_len=25 limit_lo=8 limit_hi=40

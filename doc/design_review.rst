@@ -7,7 +7,9 @@ Design review
 
 The plan was reviewed by working concrete cases through it at the worst
 corner. The findings below keep the review's identifiers. The second review's
-case is R2-1. *Covered now* means the named test or run exists in this
+case is R2-1. The review of the first landing at the ends of the ranges gave
+DR-10 to DR-15, and the review of the changed predriver and output stage gave
+R3-1 to R3-5. *Covered now* means the named test or run exists in this
 project and was run; *waits* names the part that must be built first.
 
 .. list-table::
@@ -105,3 +107,92 @@ project and was run; *waits* names the part that must be built first.
        more than the NMOS chain, and the loop sizes it for faster edges to
        match.
      - Covered now by pad_edge_skew and the dcd row at every corner.
+   * - DR-10
+     - Duty-cycle distortion at sf, 1.08 V, 3.6 V, 85 C was 46.4 ps nominal
+       and 77.2 ps worst of 10 seeds, above the 60 ps limit.
+     - high
+     - The cause was DR-11. The stage is now break-before-make and the
+       shifter's contention at 3.6 V is lower (48 um pull-downs, 6 um pMOS).
+     - The duty_cycle_distortion row, 200 runs on the extracted core.
+   * - DR-11
+     - On a falling pad the final pMOS gate reached VDDH only as the pad fell,
+       so both final devices conducted (2.3 pC of VDDH charge per fall at tt,
+       a shoulder near 2.6 V).
+     - high
+     - Timing alone: full-strength turn-off devices in both chains and a
+       small first NMOS in the NMOS chain. An interlock of gated final
+       drivers was tried and dropped, since every falling pad then waited for
+       it (failures, entries 8 to 10).
+     - The own row break_before_make (dead time at least 10 ps, 200 runs on
+       the extracted core), and the edges bench's VDDH charge per fall.
+   * - DR-12
+     - The slowest delay and fall lay at VDDH = 3.6 V, which no corner ran,
+       and every delay segment was over its budget.
+     - high
+     - The edge rows sweep both ends of VDDH and temperature. The worst point
+       is now ss, 1.08 V, 3.0 V, 85 C. The 1100 ps schematic target is
+       missed after three recorded attempts (failures, entry 11), and the
+       row is judged on the extracted core.
+     - The propagation_delay row at 20 points on the extracted core.
+   * - DR-13
+     - ls_p and ls_n swing about 0.25 V above VDDH and 0.45 V below ground,
+       so sg13_hv devices see more than VDDH.
+     - medium
+     - The edges bench prints the overshoot, the undershoot and the largest
+       voltage across an sg13_hv device. At VDDH = 3.6 V that voltage is
+       above the kit's 3.3 V VGS rating by construction of the supply range,
+       so it is listed in the pending list with its figure and stated in the
+       operating conditions.
+     - The edges bench at every corner (device_peak_v).
+   * - DR-14
+     - pad_edge_skew was 40.3 ps at sf, 1.08 V, 3.6 V, 85 C against 30 ps.
+     - medium
+     - DR-11. The row now takes the dcd bench's skew with the duty-cycle
+       row's sweep and seeds.
+     - The pad_edge_skew row, 200 runs on the extracted core.
+   * - DR-15
+     - Minimum-length sg13_hv devices switch the full VDDH, while the kit
+       rates 3.3 V of VGS only from 0.6 um (NMOS) and 0.5 um (pMOS).
+     - medium
+     - At those lengths the delay at ss, 85 C was 1704 ps (failures,
+       entry 13), so the devices stay at minimum length and the exception is
+       stated in the operating conditions.
+     - The propagation_delay row, and the README's operating conditions.
+   * - R3-1
+     - The three-gate predriver (din split before two NAND selects) is not
+       the specification's select into a complementary inverter.
+     - high
+     - Withdrawn. The predriver is the specification's four-gate form with
+       wider NANDs.
+     - The edges and dcd benches at every corner.
+   * - R3-2
+     - The schematic leaves 61 ps for extraction at the worst delay point,
+       and about 7 ps/fF of shifter-output wiring would use it up.
+     - high
+     - The drawn shifter's outputs carry about 7 fF of wiring, and the
+       extracted core is faster than the schematic, whose junctions are
+       estimated.
+     - The propagation_delay row on the extracted core.
+   * - R3-3
+     - Duty-cycle distortion depends on the edge of the inverter that drives
+       din. A reviewer's rebuild gave 64 ps at ss, 85 C with a 0.5/1 um
+       source against 2 ps with an 8/16 um one.
+     - medium
+     - The input drive is stated as an operating condition: an sg13_lv
+       inverter of 4 um NMOS and 8 um pMOS through 50 ohm, as in every bench.
+       No input buffer was added.
+     - The dcd bench with that source. A sweep of the source is not run.
+   * - R3-4
+     - Dead time was shown on the schematic only, and extra wiring on gp
+       shortens it (60 to 28 ps in a reviewer's rebuild with 55 fF added).
+     - medium
+     - The break_before_make row runs on the extracted core with the
+       duty-cycle row's 200 runs.
+     - The break_before_make row.
+   * - R3-5
+     - The dead time was read as unable to go negative.
+     - low
+     - None needed: it is the signed time from the turn-off gate crossing to
+       the turn-on gate crossing, negative on an overlap (the first landing
+       read -284 ps at tt).
+     - The dcd and edges benches.
