@@ -48,4 +48,31 @@ Xret ret vcore 0 ring_load
 .meas tran dead_ps      param='min(non_f-poff_f,pon_r-noff_r)*1e12'
 .meas tran skew_ps      param='abs((tr4-dr4)-(tf4-df4))*1e12'
 
+* sg13_hv nodes beyond the rails
+.meas tran hi_lsp  max v(xdut.ls_p)
+.meas tran hi_lsn  max v(xdut.ls_n)
+.meas tran hi_mid  max v(xdut.xls.mid)
+.meas tran hi_midn max v(xdut.xls.mid_n)
+.meas tran hi_p1   max v(xdut.xout.p1)
+.meas tran hi_p2   max v(xdut.xout.p2)
+.meas tran hi_gp   max v(xdut.xout.gp)
+.meas tran hi_n1   max v(xdut.xout.n1)
+.meas tran hi_gn   max v(xdut.xout.gn)
+.meas tran hi_pad  max v(pad)
+.meas tran lo_lsp  min v(xdut.ls_p)
+.meas tran lo_lsn  min v(xdut.ls_n)
+.meas tran lo_mid  min v(xdut.xls.mid)
+.meas tran lo_midn min v(xdut.xls.mid_n)
+.meas tran lo_p1   min v(xdut.xout.p1)
+.meas tran lo_p2   min v(xdut.xout.p2)
+.meas tran lo_gp   min v(xdut.xout.gp)
+.meas tran lo_n1   min v(xdut.xout.n1)
+.meas tran lo_gn   min v(xdut.xout.gn)
+.meas tran lo_pad  min v(pad)
+.meas tran node_max param='max(max(max(max(hi_lsp,hi_lsn),max(hi_mid,hi_midn)),max(max(hi_p1,hi_p2),max(hi_gp,hi_n1))),max(hi_gn,hi_pad))'
+.meas tran node_min param='min(min(min(min(lo_lsp,lo_lsn),min(lo_mid,lo_midn)),min(min(lo_p1,lo_p2),min(lo_gp,lo_n1))),min(lo_gn,lo_pad))'
+.meas tran overshoot_v   param='node_max-vddh'
+.meas tran undershoot_v  param='-node_min'
+.meas tran device_peak_v param='max(node_max,vddh-node_min)'
+
 .end

@@ -56,15 +56,6 @@ Xret ret vddl 0 ring_load
 .meas tran shift_tplh_ps param='lsh_s*1e12'
 .meas tran shift_tphl_ps param='lsl_s*1e12'
 
-
-* final gates, both below 0.5 V of drive between the edges
-.meas tran poff_f when v(xdut.xout.gp)={vddh-0.5} rise=2
-.meas tran non_f  when v(xdut.xout.gn)=0.5 rise=2
-.meas tran noff_r when v(xdut.xout.gn)=0.5 fall=2
-.meas tran pon_r  when v(xdut.xout.gp)={vddh-0.5} fall=2
-.meas tran dead_fall_ps param='(non_f-poff_f)*1e12'
-.meas tran dead_rise_ps param='(pon_r-noff_r)*1e12'
-
 * VDDH charge through the second pad fall
 .meas tran qh_fall integ i(Vddh) from=7n to=8.8n
 .meas tran vddh_fall_pc param='-qh_fall*1e12'
@@ -74,32 +65,5 @@ Xret ret vddl 0 ring_load
 .meas tran ret_f_s trig v(pad) val={vddh/2} fall=2 targ v(ret) val={vdd/2} fall=2
 .meas tran ret_rise_ps param='ret_r_s*1e12'
 .meas tran ret_fall_ps param='ret_f_s*1e12'
-
-* sg13_hv nodes beyond the rails
-.meas tran hi_lsp max v(xdut.ls_p)
-.meas tran hi_lsn max v(xdut.ls_n)
-.meas tran hi_mid max v(xdut.xls.mid)
-.meas tran hi_midn max v(xdut.xls.mid_n)
-.meas tran hi_p1  max v(xdut.xout.p1)
-.meas tran hi_p2  max v(xdut.xout.p2)
-.meas tran hi_gp  max v(xdut.xout.gp)
-.meas tran hi_n1  max v(xdut.xout.n1)
-.meas tran hi_gn  max v(xdut.xout.gn)
-.meas tran hi_pad max v(pad)
-.meas tran lo_lsp min v(xdut.ls_p)
-.meas tran lo_lsn min v(xdut.ls_n)
-.meas tran lo_mid min v(xdut.xls.mid)
-.meas tran lo_midn min v(xdut.xls.mid_n)
-.meas tran lo_p1  min v(xdut.xout.p1)
-.meas tran lo_p2  min v(xdut.xout.p2)
-.meas tran lo_gp  min v(xdut.xout.gp)
-.meas tran lo_n1  min v(xdut.xout.n1)
-.meas tran lo_gn  min v(xdut.xout.gn)
-.meas tran lo_pad min v(pad)
-.meas tran node_max param='max(max(max(max(hi_lsp,hi_lsn),max(hi_mid,hi_midn)),max(max(hi_p1,hi_p2),max(hi_gp,hi_n1))),max(hi_gn,hi_pad))'
-.meas tran node_min param='min(min(min(min(lo_lsp,lo_lsn),min(lo_mid,lo_midn)),min(min(lo_p1,lo_p2),min(lo_gp,lo_n1))),min(lo_gn,lo_pad))'
-.meas tran overshoot_v  param='node_max-vddh'
-.meas tran undershoot_v param='-node_min'
-.meas tran device_peak_v param='max(node_max,vddh-node_min)'
 
 .end
