@@ -146,17 +146,22 @@ out, and Xn1_n fell to 1.7 um.
 The worst propagation delay on the schematic, with estimated wire loads, was
 to be at most 1100 ps, so that 100 ps would be left for the extracted core.
 The worst point is ss, 1.08 V, 3.0 V, 85 C. Attempts (``signoff sim`` of the
-edges bench at every corner and sweep end, schematic):
+edges bench at every corner and sweep end, schematic with estimated wire
+loads, or hand runs of the same deck where marked):
 
 * 1235 ps: output stage and shifter widths from the search of entry 10.
-* 1183 ps: data and output NANDs of the predriver at 7.2 and 14.6 um.
+* 1183 ps: data and output NANDs of the predriver widened to 7.2 and 14.6 um.
 * 1139 ps: a three-gate predriver, with din split before two NAND selects,
   each driving a shifter gate. This order is not the specification's
-  (select into a complementary inverter) and was withdrawn at review.
+  (select into a complementary inverter) and was withdrawn at review (R3-1).
+* 1213 ps (hand): the design as drawn, four-gate predriver with the widened
+  NANDs and Xn1_n at 1.9 um, set for skew on the extracted core.
 
-The target is missed on the schematic. With the core drawn, its extracted
-netlist is faster than the schematic, whose device junctions are estimated
-from width and finger count, and the row is judged on the extracted core.
+The target is missed on the schematic. The extracted core is faster than the
+schematic, whose junctions are estimated from width and finger count and
+whose wire loads were set before the layout: 1100 ps at the same point
+(``signoff sim`` of the dcd bench, commit 3475890), which leaves 100 ps to
+the limit.
 
 12. Return buffer late on a falling pad
 ---------------------------------------
