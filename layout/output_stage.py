@@ -63,7 +63,7 @@ ROW_GAP    = 0.40   # chain active to rail
 TIE_GAP    = 0.60   # final active to tie strip
 GATE_ZONE  = 0.80   # final active bottom to bottom ring
 GATE_BAR   = 1.00   # final gate bar height, Metal2
-TOP_GAP    = 0.60   # final active top to top ring
+TOP_GAP    = 0.60   # final active top to top ring, at least
 PAD_BAND   = 2.00   # pad strap above the rings, Metal2 and Metal3
 BAND       = 1.40   # gp and gn riser width, Metal2, under two drain pitches
 PLATE_GAP  = 0.80   # between wide plates of one metal
@@ -72,6 +72,7 @@ WELL_OVER  = 0.70   # NWell beyond the final pMOS ring, NW.e1
 NBL_GAP    = 1.60   # between the nBuLay of two NWell ties, NBL.b with a margin
 NBL_OVER   = 0.24   # nBuLay beyond an ntap1
 MARGIN     = 0.70   # device extent to cell edge, NW.e1 at the ring
+LANDING    = 0.15   # Metal2 area in a Metal1 to Metal3 stack, M2.d with a margin
 GRID       = 0.005
 
 layout = db.Layout()
@@ -145,7 +146,16 @@ def vias(bottom, top_layer, x0, y0, x1, y1, columns=None):
         columns -= wide and columns > 1
         rows -= tall and rows > 1
     stack = pcell("via_stack", b_layer=bottom, t_layer=top_layer, vn_columns=columns, vn_rows=rows)
-    place(stack, (x0 + x1) / 2, (y0 + y1) / 2)
+    x, y = (x0 + x1) / 2, (y0 + y1) / 2
+    place(stack, x, y)
+
+    # A stack of one or two vias has less Metal2 than M2.d's 0.144 um2, so its
+    # Metal2 is drawn taller.
+    if (bottom, top_layer) == ("Metal1", "Metal3"):
+        landing = boxes(stack, METAL2)[0]
+        if landing.area() < LANDING:
+            half = LANDING / landing.width() / 2
+            rect(METAL2, x + landing.left, y - half, x + landing.right, y + half)
 
 
 def via_column(x, y0, y1, top_layer="Metal2"):
@@ -243,7 +253,7 @@ finals = {name: [Device(name, fingers) for fingers in segments(name)] for name i
 nmos_height = max(device.height for name, device in chain_devices.items() if DEVICES[name][0] == "nmosHV")
 pmos_height = max(device.height for name, device in chain_devices.items() if DEVICES[name][0] == "pmosHV")
 final_height = max(segment.height for parts in finals.values() for segment in parts)
-if final_height < 2.0:
+if min(segment.height for parts in finals.values() for segment in parts) < 2.0:
     sys.exit("output_stage.py: final fingers under 2 um leave no room for the source and drain vias")
 
 nmos_bottom  = RAIL + ROW_GAP
@@ -258,8 +268,21 @@ rail_tap_top = vddh_bottom + (RAIL + TAP) / 2
 ring_bottom  = max(well_top + WELL_GAP, rail_tap_top + 2 * NBL_OVER + NBL_GAP)
 final_bottom = ring_bottom + TAP + GATE_ZONE
 final_top    = final_bottom + final_height
-split        = final_bottom + final_height / 2
-ring_top     = final_top + TOP_GAP
+
+
+def end_contact(tie, length):
+    """Active end to the first contact of a tie TAP wide."""
+    cell = pcell(tie, w=f"{TAP}u", l=f"{snap(length)}u")
+    return boxes(cell, CONT)[0].bottom - boxes(cell, ACTIV)[0].bottom
+
+
+# The tie strips abut the ring bars, and the PCell centres its contacts, so the
+# strip's end margin follows its length. The strip grows until the contacts on
+# either side of the joint keep Cnt.b's 0.18 um.
+strip_height = GATE_ZONE + final_height + TOP_GAP
+while any(end_contact(tie, strip_height) + end_contact(tie, TAP) < 0.18 - 1e-6 for tie in ("ntap1", "ptap1")):
+    strip_height = snap(strip_height + 0.01)
+ring_top     = ring_bottom + TAP + strip_height
 cell_top     = ring_top + TAP + PAD_BAND
 
 # NWell 0.72 under the chain pMOS active, as in the level shifter
@@ -342,6 +365,8 @@ chains = {net: chain_extent(stages)[0] for net, stages in GATE_CHAINS.items()}
 # with a top and a bottom bar close the guard ring. The ring is of the device's
 # own body tie, so the pMOS ring is an NWell ring on vddh. Sources reach Metal3
 # through the lower half of each strip and drains reach Metal2 through the upper.
+# The halves are those of the device's own fingers: both devices sit on the
+# same bottom edge, so the one with shorter fingers ends below final_top.
 
 
 def ring_width(parts):
@@ -349,11 +374,12 @@ def ring_width(parts):
 
 
 def draw_final(name, x0):
-    """Ring's left edge at x0. Returns the gate bar's x range."""
+    """Ring's left edge at x0. Returns the gate bar's x range and the source-drain split."""
     parts = finals[name]
+    split = final_bottom + parts[0].height / 2
+    device_top = final_bottom + parts[0].height
     tie = "ntap1" if DEVICES[name][0] == "pmosHV" else "ptap1"
     width = ring_width(parts)
-    strip_height = GATE_ZONE + final_height + TOP_GAP
 
     # ring bars and tie strips, abutting without overlap
     bar = pcell(tie, w=f"{snap(width)}u", l=f"{TAP}u")
@@ -377,7 +403,7 @@ def draw_final(name, x0):
         for u in segment.sources:
             via_column(u, final_bottom, split - 0.2, "Metal3")
         for u in segment.drains:
-            via_column(u, split + 0.2, final_top)
+            via_column(u, split + 0.2, device_top)
         x += segment.width + TIE_GAP
 
     gate_left, gate_right = gate_ranges[0][0], gate_ranges[-1][1]
@@ -391,7 +417,7 @@ def draw_final(name, x0):
 
     # source plate on Metal3
     rect(METAL3, x0, ring_bottom, x0 + width, split - 0.15)
-    return gate_left, gate_right
+    return (gate_left, gate_right), split
 
 
 # ------------------------------------------------------------------------------
@@ -409,8 +435,8 @@ cell_width = n_inner + n_width + MARGIN
 
 p_ring = p_inner - ring_width(finals["Xf_p"])
 n_ring = n_inner
-p_gate = draw_final("Xf_p", p_ring)
-n_gate = draw_final("Xf_n", n_ring)
+p_gate, _ = draw_final("Xf_p", p_ring)
+n_gate, n_split = draw_final("Xf_n", n_ring)
 
 p_frame = Frame(p_inner - chains["gp"], 1)
 n_frame = Frame(n_inner + chains["gn"], -1)
@@ -459,8 +485,8 @@ for bottom, name in ((0.0, "vss"), (vddh_bottom, "vddh")):
 rect(METAL3, p_ring, vddh_bottom, p_inner, ring_bottom)
 
 # final NMOS source plate down to the vss rail on Metal4, over the chain
-rect(METAL4, n_ring, 0, n_inner + n_width, split - 0.15)
-vias("Metal3", "Metal4", n_ring, ring_bottom + 0.1, n_inner + n_width, split - 0.25)
+rect(METAL4, n_ring, 0, n_inner + n_width, n_split - 0.15)
+vias("Metal3", "Metal4", n_ring, ring_bottom + 0.1, n_inner + n_width, n_split - 0.25)
 vias("Metal3", "Metal4", n_ring, 0.1, n_inner + n_width, RAIL - 0.1)
 
 # pad strap across both columns
