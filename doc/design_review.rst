@@ -36,9 +36,10 @@ project and was run; *waits* names the part that must be built first.
      - The worst corner for duty-cycle distortion (fs, VDDL high, VDDH low,
        hot) was not a CI corner.
      - high
-     - fs_hot is a locked corner and ss_cold carries VDDH = 3.6 V.
-     - Covered now by the dcd row, 10 fixed seeds at all five corners. The
-       sf_cold crossing waits.
+     - fs_hot is a locked corner. sf_cold (sf, 1.08 V, 3.6 V, -20 C) later
+       replaced ss_cold (DR-10).
+     - Covered now by the dcd row, 10 fixed seeds at the four supply and
+       temperature ends of all five corners.
    * - DR-3
      - The level shifter's tpLH - tpHL moves by more than 100 ps over corners,
        and a fixed compensation leaves too much.
@@ -54,10 +55,11 @@ project and was run; *waits* names the part that must be built first.
        drives only the first gate-chain stage.
      - Covered now by the edges bench, which prints pre_ps, shift_ps and
        chain_ps, and the propagation_delay row at every corner. Every
-       segment exceeds its budget while the total meets the limit: at tt
-       187, 237 and 351 ps against 120, 200 and 250 ps, and at ss_hot 291,
-       403 and 486 ps against 200, 350 and 450 ps (``signoff sim`` of the
-       edges bench at commit e637a44), 1169 ps in all.
+       segment exceeds its budget while the total meets the limit. At the
+       worst point (ss, 1.08 V, 3.0 V, 85 C) they are 244, 401 and 478 ps
+       against 200, 350 and 450 ps, 1102 ps in all, and at tt, 85 C, 3.0 V
+       160, 290 and 417 ps against 120, 200 and 250 ps (``signoff run`` of
+       commit 0643c5b, core extracted).
    * - DR-5
      - A divider reset released on ring/8 deadlocks, and a clock gate misses
        0.8 ns.
@@ -72,21 +74,26 @@ project and was run; *waits* names the part that must be built first.
      - medium
      - The ring bench prints period_ps, high_ps and low_ps. The flow's ring
        clock takes the shorter of 0.8 ns and the ff_cold period.
-     - The ring bench runs at every corner now. The ff_cold crossing and the
-       flow wait.
+     - The ring bench runs at every corner. The ff_cold crossing gave a
+       1490 ps period with a 697 ps shortest phase (crossings, section 3).
+       The flow waits.
    * - DR-7
      - The return buffer's first inverter has a dead band at 1.08 V and cold,
        so ret falls late.
      - medium
      - Its sg13_hv pMOS is 6 um against a 1 um NMOS, and every loop figure is
        taken at VDDL/2 at ret.
-     - The ring rows at every corner cover the loop now (loop_rise_ps and
-       loop_fall_ps). The return-buffer block bench at ss_cold waits.
+     - The ring rows at every corner cover the loop (loop_rise_ps and
+       loop_fall_ps). The own rows return_rise_delay and return_fall_delay
+       hold both pad-to-ret delays at ss, 1.08 V, -20 C to 500 ps. The pMOS
+       is now 12 um and the restoring inverter trips low (failures,
+       entry 12).
    * - DR-8
      - The crossing fast and hot at low supply was missing.
      - medium
      - ff_hot_low joins the crossings.
-     - Waits: no crossing has been run yet.
+     - ``make crossings`` at ff_hot_low, ss_high and ff_cold, recorded in
+       the crossings document. Every row holds there.
    * - DR-9
      - The sizing loop's stop rule missed its own known answer.
      - low

@@ -197,3 +197,18 @@ is stated in the operating conditions of the README.
   and their schematic then runs faster than before (1125 against 1139 ps at
   the worst point), so schematic figures of different commits are not
   comparable.
+
+15. Output stage layout at narrow final fingers
+-----------------------------------------------
+
+The planted fault that halves the final pMOS (40 um in 16 fingers, in the
+schematic and the layout table alike) was meant to fail the rise-time row,
+but the drawn pMOS drains were left off the pad and LVS failed instead
+(``signoff extract`` of the patched copy). The via columns of both final
+devices were placed at half the taller device's finger height, so the device
+with the shorter fingers had its drain vias above its active area. Each final
+device now places its vias by its own fingers, a one- or two-via stack gets
+enough Metal2 for M2.d, and a tie strip is lengthened where its contacts would
+come 0.17 um from the guard ring's. Tables with final fingers from 2.0 to
+6.0 um and with the longer gate lengths then gave DRC and LVS clean cells
+(``signoff run signoff/core.toml --only drc,lvs`` for each table).

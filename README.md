@@ -24,9 +24,30 @@ inverter on VDDL followed by a core inverter.
         [leeward_test]  ring/8 Gray counter, tester window, count, pass, done
 ```
 
-The gate chains are sized by the self-loading loop in `sizing/` from gm/ID and fT tables swept from the kit. Each
-block is one hand-written subcircuit in `circuits/`, and `circuits/leeward_drive.spice` is the top that the benches
-include. The controller RTL is in `rtl/` and runs inside ngspice through d_cosim with Icarus.
+The output stage is break-before-make by timing. A pad edge is started by the rising shifter output, while the
+final device that must let go is turned off from the falling output, which comes first. Every device that turns a
+final device off is at full strength, and the first NMOS of the NMOS chain is small, so on a falling pad the final
+NMOS turns on only after the final pMOS gate is within 0.5 V of VDDH. The shortest time with both final gates under
+0.5 V of drive is 57 ps over every corner, supply and temperature end and mismatch seed, and VDDH gives 1.0 to 1.4 pC
+per pad fall.
+
+The self-loading loop in `sizing/` gives the first cut of the gate chains from gm/ID and fT tables swept from the
+kit. The widths drawn were then set with the edges and dcd benches for break-before-make and equal edges, and each
+device line keeps its loop width beside it. Each block is one hand-written subcircuit in `circuits/`, and
+`circuits/leeward_drive.spice` is the top that the benches include. The controller RTL is in `rtl/` and runs inside
+ngspice through d_cosim with Icarus.
+
+The level shifter and the output stage form the core, drawn by `layout/level_shifter.py` and `layout/output_stage.py`
+from the kit's PCells. The shifter is mirror-symmetric about its centre line with both halves' devices in the same
+orientation. The final devices are split into segments of four (pMOS) and two (NMOS) fingers between tie strips, with
+a guard ring round each, and wide Metal3 and Metal4 plates carry VDDH, VSS and the pad.
+
+| Cell          | Size            | Farthest N+ from a tie | Wide-metal spacing errors |
+|---------------|-----------------|------------------------|---------------------------|
+| level_shifter | 22.52 x 14.81 um| 4.9 um                 | 0                         |
+| output_stage  | 43.92 x 26.44 um| 5.2 um                 | 0                         |
+
+![level shifter](doc/level_shifter.png) ![output stage](doc/output_stage.png)
 
 ## 2 Ports
 
@@ -42,64 +63,95 @@ The top cell `leeward_drive` has the following ports.
 | vddh    | supply    |        | 3.0 to 3.6 V                             |
 | vss     | ground    |        | common ground                            |
 
-## 3 Results
+## 3 Operating conditions
 
-The figures below come from `signoff run signoff/leeward.toml` on the schematic, with estimated wire loads, in the
-run of `.ci/run` on a clean clone of commit ab5ca9d on 2026-12-25 (SIGNOFF OPEN, 5 min 18 s on 8 cores). No block is
-drawn yet, so no figure is from an extracted layout. Duty-cycle distortion is the worst of 10 fixed-seed mismatch
-samples at each corner. The dcd and ring benches were corrected after that run (commit e637a44), so their rows come
-from `signoff sim` of each bench at all five corners on that commit.
+The driver is specified over VDDL 1.08 to 1.32 V, VDDH 3.0 to 3.6 V and -20 to 85 C. din must come from an sg13_lv
+inverter of 4 um NMOS and 8 um pMOS (through 50 ohm in the benches), because the duty-cycle distortion depends on the
+edge at din. VDDH must not be applied while VDDL is off, because the shifter's pull-downs are then off and the
+state of its latch, and so of the final devices, is not defined. Supply sequencing has no bench yet.
 
-| Row                              | Limit          | tt     | Worst  | Worst corner     |
-|----------------------------------|----------------|--------|--------|------------------|
-| pad 20-80% rise into 1 pF        | at most 300 ps | 148    | 217    | ss_hot           |
-| pad 80-20% fall into 1 pF        | at most 300 ps | 165    | 229    | ss_hot           |
-| propagation delay                | at most 1200 ps| 762    | 1169   | ss_hot           |
-| duty-cycle distortion, 1010      | at most 60 ps  | 19.1   | 42.2   | ss_hot sample 6  |
-| PRBS7 eye width at 1 Gb/s        | at least 0.85 UI | 0.992 | 0.970 | fs_hot          |
-| PRBS7 eye height at 1 Gb/s       | at least 85%   | 99.9   | 99.3   | ss_hot           |
-| static current, din low          | at most 2 uA   |        | 0.213  | ff_hot           |
-| static current, din high         | at most 2 uA   |        | 0.202  | ff_hot           |
-| power, PRBS7 at 1 Gb/s           | at most 14 mW  | 6.10   |        | tt               |
-| whole-circuit errors             | 0              | 0      | 0      | every corner     |
-| ring cycles in 40 ns             | at least 8     | 18     | 12     | ss_hot           |
-| ring period against loop delays  | at most 10%    | 0.46   | 0.62   | ss_cold          |
-| eye width at 1.5 Gb/s (stretch)  | at least 0.8 UI | 0.988 | 0.941  | ss_hot           |
-| rise at tt (stretch)             | at most 200 ps | 148    |        | tt               |
+The SG13G2 Process Specification (sections 2.4 and 2.5) rates sg13_hv devices for 3.3 V of VGS at gate lengths of at
+least 0.6 um (NMOS) and 0.5 um (pMOS). The level shifter and the output stage use the minimum lengths (0.45 and
+0.40 um) with VDDH across them, because at the rated lengths the delay reached 1704 ps at ss, 1.08 V, 3.0 V, 85 C
+against the 1200 ps limit. At VDDH = 3.6 V, which is above that rating in any case, the shifter outputs swing 0.27 V
+above VDDH and 0.48 V below ground, and the largest voltage across an sg13_hv device is 4.08 V (fs_hot, -20 C).
 
-The level shifter alone has a tpLH of 393 ps and a tpHL of 156 ps at ss_hot (edges bench, `signoff sim` of the same
-tree). Because both pad edges start from a rising shifter output, the pad's |tpLH - tpHL| was 18.6 ps there. The
-project's own row pad_edge_skew holds it to 30 ps at every corner, and the run above gave 7.3 ps at tt and 27.1 ps at
-fs_hot. The propagation delay leaves 31 ps at ss_hot, which is thin for the extracted core. The ring period was 2105 ps at tt,
-with ret high for 1170 ps, 1742 ps at ff_hot and 3248 ps at ss_hot.
+## 4 Results
 
-The eye below is the tt run's pad waveform, plotted by `doc/plot_eye.py`. The falling edge shows a shoulder near
-2.6 V, where the final pMOS is still turning off as the NMOS turns on. It costs fall time (165 ps against a 148 ps
-rise at tt) and some crowbar power, both inside their limits.
+The figures below come from `signoff run signoff/leeward.toml` on commit 0643c5b on 2026-12-25 (SIGNOFF OPEN), with
+the level shifter and the output stage extracted from their layout and the predriver and return buffer as
+schematics with estimated wire loads. signoff's own table labels these rows as schematic, because two blocks stay
+schematic. Every edge, delay and duty-cycle figure is the worst of both ends of temperature and VDDH at each corner,
+and the duty-cycle, skew and dead-time figures are the worst of 10 fixed-seed mismatch samples at each of those 20
+points. The tt column is the typical corner at 25 C and 3.3 V, from `signoff sim` of the edges bench on the same
+tree, except for the ring rows, which run only at -20 and 85 C.
+
+| Row                                  | Limit            | tt    | Worst  | Worst point                 |
+|--------------------------------------|------------------|-------|--------|-----------------------------|
+| pad 20-80% rise into 1 pF            | at most 300 ps   | 145   | 214    | ss_hot, 85 C, 3.0 V         |
+| pad 80-20% fall into 1 pF            | at most 300 ps   | 134   | 182    | ss_hot, 85 C, 3.0 V         |
+| propagation delay                    | at most 1200 ps  | 732   | 1102   | ss_hot, 85 C, 3.0 V         |
+| duty-cycle distortion, 1010          | at most 60 ps    |       | 31.8   | sf_cold, 85 C, 3.6 V        |
+| PRBS7 eye width at 1 Gb/s            | at least 0.85 UI | 0.997 | 0.983  | sf_cold                     |
+| PRBS7 eye height at 1 Gb/s           | at least 85%     | 99.95 | 99.38  | ss_hot                      |
+| static current, din low              | at most 2 uA     |       | 0.264  | ff_hot                      |
+| static current, din high             | at most 2 uA     |       | 0.264  | ff_hot                      |
+| power, PRBS7 at 1 Gb/s               | at most 14 mW    | 5.06  |        | tt                          |
+| whole-circuit errors                 | 0                | 0     | 0      | every corner                |
+| ring cycles in 40 ns                 | at least 8       | 18-20 | 12     | ss_hot, 85 C                |
+| ring period against loop delays      | at most 10%      | 0.71-0.82 | 1.01 | sf_cold, -20 C            |
+| eye width at 1.5 Gb/s (stretch)      | at least 0.8 UI  | 0.994 | 0.909  | ss_hot                      |
+| rise at tt (stretch)                 | at most 200 ps   | 145   |        | tt                          |
+
+The project's own rows are below, from the same run.
+
+| Own row                              | Limit            | Worst  | Worst point                 |
+|--------------------------------------|------------------|--------|-----------------------------|
+| pad_edge_skew, \|tpLH - tpHL\|       | at most 30 ps    | 24.6   | sf_cold, 85 C, 3.6 V        |
+| break_before_make, dead time         | at least 10 ps   | 56.9   | sf_cold, -20 C, 3.6 V       |
+| return_rise_delay, pad to ret        | at most 500 ps   | 202    | ss_hot, -20 C               |
+| return_fall_delay, pad to ret        | at most 500 ps   | 411    | ss_hot, -20 C               |
+
+At the worst delay point the predriver, the shifter and the output stage take 244, 401 and 478 ps, each above its
+budget of 200, 350 and 450 ps. On the schematic with estimated wire loads the same point gave 1213 ps, so the target
+of 1100 ps there, which was to leave 100 ps for extraction, is missed and listed. The extracted core is faster
+than its estimate. The core alone is checked in `signoff run signoff/core.toml`, which gave SIGNOFF PASS on commit
+de4da94: DRC and LVS of both cells, the shifter's tpLH into the extracted stage (at most 420 ps, 396 ps worst) and
+the stage's rise into 1 pF (at most 300 ps, 210 ps worst), both at ss_hot, 85 C, 3.0 V, and the planted layout fault
+(a missing drain via in the shifter) caught by LVS. The crossings of the ranges that no corner reaches are in `doc/crossings.rst`, and every row
+holds there.
+
+The eye below is the tt run's pad waveform, plotted by `doc/plot_eye.py`. Both edges are clean. The pad lifts about
+0.1 V above VDDH as the final pMOS gate is driven up just before a fall, and dips as far below ground before a rise.
 
 ![pad eye at tt](doc/eye_tt.png)
 
 The rows of the Verilog-A model, the controller's bench and reset test and its OpenROAD flow have no bench yet. They
 stand in `signoff/pending` with every other open item, and `signoff run` prints them as open.
 
-## 4 Use
+## 5 Use
 
-The project needs the sign-off command `signoff`, ngspice 45 with d_cosim, Icarus Verilog, Yosys, the IHP SG13G2 kit
-under `$PDK_ROOT`, and Python 3 with numpy, scipy and pytest. The last line of `signoff run` is its verdict, and only
+The project needs the sign-off command `signoff`, ngspice 45 with d_cosim, Icarus Verilog, Yosys, KLayout, Magic,
+Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with numpy, scipy, pytest and the klayout module. The last line of `signoff run` is its verdict, and only
 SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
 
 The whole circuit at the typical corner, every bench, printing its figures:
 
     make tt
 
-The tests, which build everything from source, run the pytest suite and then `signoff run` on the configuration:
+The tests, which build everything from source (device tables, controller, core layout), run the pytest suite, the
+project's own rule script on the drawn core and then `signoff run` on both configurations:
 
     make check
 
-`make sizing` rebuilds the device tables and prints the widths of the output stage, which `circuits/output_stage.spice`
-carries. `make rtl` builds the controller for co-simulation.
+`make sizing` rebuilds the device tables and prints the loop's widths of the output stage. `make rtl` builds the
+controller for co-simulation. `make layout` draws the core into `build/layout/`, and `make rules` runs
+`layout/rules.py`, which measures LU.b (the farthest part of an N+ area outside a well from a substrate tie, against
+20 um) and the spacing beside wide lines on Metal1 to Metal5 and TopMetal2, and fails on any violation. `make
+crossings` runs the benches at the crossings of the operating ranges.
 
-## 5 Documents
+## 6 Documents
 
 The design review's findings and what covers them are in `doc/design_review.rst`. Design failures met on the way,
-with their causes and fixes, are in `doc/failures.rst`. Open items are listed in `signoff/pending`.
+with their causes and fixes, are in `doc/failures.rst`. The crossings are in `doc/crossings.rst`. Open items are
+listed in `signoff/pending`.
