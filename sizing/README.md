@@ -102,7 +102,11 @@ With the faster pMOS chain this half share drew 12 % more VDDH current than full
 | Xf_n   | final | timed   | 36.40      | 8       | 0.45   | 1020.0    | 7.370        |
 
 The shared first stage presents 8.6 fF to each shifter output. The final devices put 120.3 fF on gp and 64.5 fF on gn.
-The output stage netlist carries these widths, finger counts and lengths.
+
+These widths are the first cut. With half-strength turn-off devices the stage was not break-before-make at the ends of
+the supply and temperature ranges, so the widths drawn were set afterwards with the edges and dcd benches: full-strength
+turn-off devices, a lighter Xp2_p, and a small Xn1_n that holds the final NMOS back on a falling pad. The final
+devices keep the loop's widths. Each device line of the output stage netlist notes its loop width.
 
 ## 5 Running
 
@@ -125,5 +129,5 @@ variables below select its options.
 | `SIZING_BUILD`   | build/sizing                        | output folder                   |
 
 The tests run with `python3 -m pytest tests/test_sizing.py tests/test_sizing_tables.py tests/test_output_widths.py`.
-The last two files run ngspice on the kit, and `test_output_widths.py` compares every device of the output stage
-netlist with the widths, finger counts and lengths printed by the loop.
+The last two files run ngspice on the kit, and `test_output_widths.py` compares the loop width noted beside every
+device of the output stage netlist, and its length, with the widths and lengths printed by the loop.
