@@ -78,7 +78,8 @@ above VDDH and 0.48 V below ground, and the largest voltage across an sg13_hv de
 
 ## 4 Results
 
-The figures below come from `signoff run signoff/leeward.toml` on commit 0643c5b on 2026-12-25 (SIGNOFF OPEN), with
+The figures below come from `signoff run signoff/leeward.toml` in the run of `.ci/run` on a clean clone of commit
+7380842 on 2026-12-25 (SIGNOFF OPEN, 13 min 48 s on 8 cores), with
 the level shifter and the output stage extracted from their layout and the predriver and return buffer as
 schematics with estimated wire loads. signoff's own table labels these rows as schematic, because two blocks stay
 schematic. Every edge, delay and duty-cycle figure is the worst of both ends of temperature and VDDH at each corner,
@@ -93,7 +94,7 @@ tree, except for the ring rows, which run only at -20 and 85 C.
 | propagation delay                    | at most 1200 ps  | 732   | 1102   | ss_hot, 85 C, 3.0 V         |
 | duty-cycle distortion, 1010          | at most 60 ps    |       | 31.8   | sf_cold, 85 C, 3.6 V        |
 | PRBS7 eye width at 1 Gb/s            | at least 0.85 UI | 0.997 | 0.983  | sf_cold                     |
-| PRBS7 eye height at 1 Gb/s           | at least 85%     | 99.95 | 99.38  | ss_hot                      |
+| PRBS7 eye height at 1 Gb/s           | at least 85%     | 99.95 | 99.37  | ss_hot                      |
 | static current, din low              | at most 2 uA     |       | 0.264  | ff_hot                      |
 | static current, din high             | at most 2 uA     |       | 0.264  | ff_hot                      |
 | power, PRBS7 at 1 Gb/s               | at most 14 mW    | 5.06  |        | tt                          |
@@ -107,7 +108,7 @@ The project's own rows are below, from the same run.
 
 | Own row                              | Limit            | Worst  | Worst point                 |
 |--------------------------------------|------------------|--------|-----------------------------|
-| pad_edge_skew, \|tpLH - tpHL\|       | at most 30 ps    | 24.6   | sf_cold, 85 C, 3.6 V        |
+| pad_edge_skew, \|tpLH - tpHL\|       | at most 30 ps    | 24.7   | sf_cold, 85 C, 3.6 V        |
 | break_before_make, dead time         | at least 10 ps   | 56.9   | sf_cold, -20 C, 3.6 V       |
 | return_rise_delay, pad to ret        | at most 500 ps   | 202    | ss_hot, -20 C               |
 | return_fall_delay, pad to ret        | at most 500 ps   | 411    | ss_hot, -20 C               |
@@ -115,13 +116,13 @@ The project's own rows are below, from the same run.
 At the worst delay point the predriver, the shifter and the output stage take 244, 401 and 478 ps, each above its
 budget of 200, 350 and 450 ps. On the schematic with estimated wire loads the same point gave 1213 ps, so the target
 of 1100 ps there, which was to leave 100 ps for extraction, is missed and listed. The extracted core is faster
-than its estimate. The core alone is checked in `signoff run signoff/core.toml`, which gave SIGNOFF PASS on commit
-de4da94: DRC and LVS of both cells, the shifter's tpLH into the extracted stage (at most 420 ps, 396 ps worst) and
+than its estimate. The core alone is checked in `signoff run signoff/core.toml`, which gave SIGNOFF PASS in the same
+run: DRC and LVS of both cells, the shifter's tpLH into the extracted stage (at most 420 ps, 396 ps worst) and
 the stage's rise into 1 pF (at most 300 ps, 210 ps worst), both at ss_hot, 85 C, 3.0 V, and the planted layout fault
 (a missing drain via in the shifter) caught by LVS. The crossings of the ranges that no corner reaches are in `doc/crossings.rst`, and every row
 holds there.
 
-The eye below is the tt run's pad waveform, plotted by `doc/plot_eye.py`. Both edges are clean. The pad lifts about
+The eye below is the tt pad waveform of that run, plotted by `doc/plot_eye.py`. Both edges are clean. The pad lifts about
 0.1 V above VDDH as the final pMOS gate is driven up just before a fall, and dips as far below ground before a rise.
 
 ![pad eye at tt](doc/eye_tt.png)
