@@ -73,8 +73,10 @@ state of its latch, and so of the final devices, is not defined. Supply sequenci
 The SG13G2 Process Specification (sections 2.4 and 2.5) rates sg13_hv devices for 3.3 V of VGS at gate lengths of at
 least 0.6 um (NMOS) and 0.5 um (pMOS). The level shifter and the output stage use the minimum lengths (0.45 and
 0.40 um) with VDDH across them, because at the rated lengths the delay reached 1704 ps at ss, 1.08 V, 3.0 V, 85 C
-against the 1200 ps limit. At VDDH = 3.6 V, which is above that rating in any case, the shifter outputs swing 0.27 V
-above VDDH and 0.48 V below ground, and the largest voltage across an sg13_hv device is 4.08 V (fs_hot, -20 C).
+against the 1200 ps limit. The VDDH range itself reaches 3.6 V, above that rating. Over the corners the sg13_hv
+nodes swing up to 0.27 V above VDDH and 0.48 V below ground (the shifter outputs, coupled through the pull-downs'
+gate-drain capacitance), and the largest voltage across an sg13_hv device is 4.08 V at fs_hot, -20 C, VDDH 3.6 V
+(dcd bench, CI run below).
 
 ## 4 Results
 
