@@ -10,11 +10,11 @@
 .subckt level_shifter inp inn out out_n vddh vss
 
 * pull-downs, gate drive from VDDL
-Xn_outn out_n inp vss vss sg13_hv_nmos w=48u l=0.45u ng=12 $ beats the stack at ss_cold, 1.08 V gate drive
+Xn_outn out_n inp vss vss sg13_hv_nmos w=48u l=0.45u ng=12 $ short fight with the 6 um stack at sf, 1.08 V gate drive, 3.6 V
 Xn_out  out   inn vss vss sg13_hv_nmos w=48u l=0.45u ng=12 $ mirror of Xn_outn
 
 * cross-coupled pull-ups
-Xp_outn mid_n out   vddh vddh sg13_hv_pmos w=6u l=0.40u ng=2 $ with the limiter, a rising output lags its input by 230 ps at tt
+Xp_outn mid_n out   vddh vddh sg13_hv_pmos w=6u l=0.40u ng=2 $ with the limiter, a rising output lags its input by 250 ps at tt
 Xp_out  mid   out_n vddh vddh sg13_hv_pmos w=6u l=0.40u ng=2 $ mirror of Xp_outn
 
 * limiters

@@ -12,8 +12,9 @@
 * turn-on, and the devices that make it (turn-off in the notes) are full
 * strength. On a falling pad the pMOS chain has three stages to the NMOS
 * chain's two, so Xn1_n is kept small to hold the final NMOS back until gp is
-* up. The loop width is the self-loading loop's first cut (make sizing); the
-* widths drawn were then set with the edges bench at tt, ss and sf, 85 C.
+* up. The loop width is the self-loading loop's first cut (make sizing). The
+* widths drawn were then set with the edges and dcd benches over the corners,
+* and Xn1_n last on the extracted core, for equal pad edges.
 
 .subckt output_stage in_p in_n pad vddh vss
 
