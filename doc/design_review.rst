@@ -188,7 +188,9 @@ project and was run; *waits* names the part that must be built first.
      - The input drive is stated as an operating condition: an sg13_lv
        inverter of 4 um NMOS and 8 um pMOS through 50 ohm, as in every bench.
        No input buffer was added.
-     - The dcd bench with that source. A sweep of the source is not run.
+     - The dcd bench with that source. A hand run with a 1 um and 2 um
+       source gave 18.5 ps of nominal skew and 1143 ps of delay at the worst
+       points (README, operating conditions). Weaker sources are not run.
    * - R3-4
      - Dead time was shown on the schematic only, and extra wiring on gp
        shortens it (60 to 28 ps in a reviewer's rebuild with 55 fF added).

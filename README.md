@@ -65,9 +65,11 @@ The top cell `leeward_drive` has the following ports.
 
 ## 3 Operating conditions
 
-The driver is specified over VDDL 1.08 to 1.32 V, VDDH 3.0 to 3.6 V and -20 to 85 C. din must come from an sg13_lv
-inverter of 4 um NMOS and 8 um pMOS (through 50 ohm in the benches), because the duty-cycle distortion depends on the
-edge at din. VDDH must not be applied while VDDL is off, because the shifter's pull-downs are then off and the
+The driver is specified over VDDL 1.08 to 1.32 V, VDDH 3.0 to 3.6 V and -20 to 85 C. din is driven in every bench
+by an sg13_lv inverter of 4 um NMOS and 8 um pMOS through 50 ohm, and the figures hold for that drive. The duty-cycle
+distortion depends on the edge at din: with a 1 um and 2 um inverter instead, the nominal |tpLH - tpHL| grew from
+11.8 to 18.5 ps and the delay from 1100 to 1143 ps (dcd bench at sf_cold, ss_hot, fs_hot and ff_hot and their
+supply and temperature ends, run by hand with the source changed, commit 83ba3d6). A weaker driver is not covered. VDDH must not be applied while VDDL is off, because the shifter's pull-downs are then off and the
 state of its latch, and so of the final devices, is not defined. Supply sequencing has no bench yet.
 
 The SG13G2 Process Specification (sections 2.4 and 2.5) rates sg13_hv devices for 3.3 V of VGS at gate lengths of at
