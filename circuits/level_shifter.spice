@@ -18,7 +18,7 @@ Xp_outn mid_n out   vddh vddh sg13_hv_pmos w=6u l=0.40u ng=2 $ with the limiter,
 Xp_out  mid   out_n vddh vddh sg13_hv_pmos w=6u l=0.40u ng=2 $ mirror of Xp_outn
 
 * limiters
-Xl_outn out_n inp mid_n vddh sg13_hv_pmos w=6u l=0.40u ng=2 $ equal to the pull-up, weak while its input is high
+Xl_outn out_n inp mid_n vddh sg13_hv_pmos w=6u l=0.40u ng=2 $ equal to the pull-up, VSG only VDDH - VDDL while its input is high
 Xl_out  out   inn mid   vddh sg13_hv_pmos w=6u l=0.40u ng=2 $ mirror of Xl_outn
 
 .ends level_shifter

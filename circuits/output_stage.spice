@@ -33,7 +33,7 @@ Xn2_n gn n1   vss  vss  sg13_hv_nmos w=8u    l=0.45u ng=2  $ loop 2.25u, turn-of
 Xn2_p gn n1   vddh vddh sg13_hv_pmos w=10.6u l=0.40u ng=4  $ loop 10.2u, pulls the final NMOS gate up
 
 * final stage
-Xf_p pad gp vddh vddh sg13_hv_pmos w=80u   l=0.40u ng=16 $ loop 80u, 200 ps 20-80% rise into 1 pF at tt
-Xf_n pad gn vss  vss  sg13_hv_nmos w=36.4u l=0.45u ng=8  $ loop 36.4u, 200 ps 80-20% fall into 1 pF at tt
+Xf_p pad gp vddh vddh sg13_hv_pmos w=80u   l=0.40u ng=16 $ loop 80u for a 200 ps rise into 1 pF, 145 ps at tt
+Xf_n pad gn vss  vss  sg13_hv_nmos w=36.4u l=0.45u ng=8  $ loop 36.4u for a 200 ps fall into 1 pF, 134 ps at tt
 
 .ends output_stage

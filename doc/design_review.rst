@@ -145,12 +145,13 @@ project and was run; *waits* names the part that must be built first.
      - ls_p and ls_n swing about 0.25 V above VDDH and 0.45 V below ground,
        so sg13_hv devices see more than VDDH.
      - medium
-     - The edges bench prints the overshoot, the undershoot and the largest
-       voltage across an sg13_hv device. At VDDH = 3.6 V that voltage is
+     - The dcd bench prints the overshoot, the undershoot and the largest
+       voltage across an sg13_hv device, at all 200 of its runs. At VDDH = 3.6 V that voltage is
        above the kit's 3.3 V VGS rating by construction of the supply range,
        so it is listed in the pending list with its figure and stated in the
        operating conditions.
-     - The edges bench at every corner (device_peak_v).
+     - The dcd bench at every corner and seed (device_peak_v), 4.08 V worst
+       in the CI run of commit 371592f.
    * - DR-14
      - pad_edge_skew was 40.3 ps at sf, 1.08 V, 3.6 V, 85 C against 30 ps.
      - medium
@@ -176,7 +177,8 @@ project and was run; *waits* names the part that must be built first.
      - The schematic leaves 61 ps for extraction at the worst delay point,
        and about 7 ps/fF of shifter-output wiring would use it up.
      - high
-     - The drawn shifter's outputs carry about 7 fF of wiring, and the
+     - The drawn shifter's outputs carry about 8.5 fF of wiring (``signoff
+       extract``), and the
        extracted core is faster than the schematic, whose junctions are
        estimated.
      - The propagation_delay row on the extracted core.

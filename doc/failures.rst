@@ -171,8 +171,8 @@ sg13_hv pMOS of the first inverter sees under 0.35 V of overdrive and rb only
 starts to rise once the pad is below about 0.3 V (``signoff sim`` of the
 edges bench with its pad-to-ret measures). The pMOS is now 12 um and the
 restoring inverter has a low trip point (3 um NMOS, 1.5 um pMOS), so ret falls
-as soon as rb lifts. The delays are 255 and 428 ps there, against an own
-limit of 500 ps each.
+as soon as rb lifts. The delays are 202 and 411 ps there (CI run of commit
+371592f), against an own limit of 500 ps each.
 
 13. Longer sg13_hv devices
 --------------------------
@@ -195,7 +195,8 @@ is stated in the operating conditions of the README.
   instead and fails there on any violation.
 * The core's layout makes the drawn blocks lose their estimated wire loads,
   and their schematic then runs faster than before (1125 against 1139 ps at
-  the worst point), so schematic figures of different commits are not
+  the worst point with the three-gate predriver, ``signoff sim`` of the edges
+  bench at ss_hot), so schematic figures of different commits are not
   comparable.
 
 15. Output stage layout at narrow final fingers

@@ -29,7 +29,7 @@ final device that must let go is turned off from the falling output, which comes
 final device off is at full strength, and the first NMOS of the NMOS chain is small, so on a falling pad the final
 NMOS turns on only after the final pMOS gate is within 0.5 V of VDDH. The shortest time with both final gates under
 0.5 V of drive is 57 ps over every corner, supply and temperature end and mismatch seed, and VDDH gives 1.0 to 1.4 pC
-per pad fall.
+per pad fall (CI run of section 4).
 
 The self-loading loop in `sizing/` gives the first cut of the gate chains from gm/ID and fT tables swept from the
 kit. The widths drawn were then set with the edges and dcd benches for break-before-make and equal edges, and each
@@ -88,8 +88,8 @@ the level shifter and the output stage extracted from their layout and the predr
 schematics with estimated wire loads. signoff's own table labels these rows as schematic, because two blocks stay
 schematic. Every edge, delay and duty-cycle figure is the worst of both ends of temperature and VDDH at each corner,
 and the duty-cycle, skew and dead-time figures are the worst of 10 fixed-seed mismatch samples at each of those 20
-points. The tt column is the typical corner at 25 C and 3.3 V, from `signoff sim` of the edges bench on the same
-tree, except for the ring rows, which run only at -20 and 85 C.
+points. The tt column is the typical corner at 25 C and 3.3 V, from `make tt` on a fresh clone of commit 049694d,
+whose circuits and layout are those of the CI run, except for the ring rows, which run only at -20 and 85 C.
 
 | Row                                  | Limit            | tt    | Worst  | Worst point                 |
 |--------------------------------------|------------------|-------|--------|-----------------------------|
@@ -118,7 +118,8 @@ The project's own rows are below, from the same run.
 | return_fall_delay, pad to ret        | at most 500 ps   | 411    | ss_hot, -20 C               |
 
 At the worst delay point the predriver, the shifter and the output stage take 244, 401 and 478 ps, each above its
-budget of 200, 350 and 450 ps. On the schematic with estimated wire loads the same point gave 1213 ps, so the target
+budget of 200, 350 and 450 ps. On the schematic with the estimated wire loads put back, a hand run of the edges deck
+gave 1213 ps at the same point, so the target
 of 1100 ps there, which was to leave 100 ps for extraction, is missed and listed. The extracted core is faster
 than its estimate. The core alone is checked in `signoff run signoff/core.toml`, which gave SIGNOFF PASS in the same
 run: DRC and LVS of both cells, the shifter's tpLH into the extracted stage (at most 420 ps, 396 ps worst) and
