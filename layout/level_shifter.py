@@ -25,6 +25,9 @@ DEVICES = {
     "limiter":  ("pmosHV",  6.0,  0.40,  2),  # Xl_out, Xl_outn
 }
 
+# The keeper has no mirror. It sits on the centre line between the pull-downs.
+KEEPER = ("nmosHV", 0.3, 0.45, 1)  # Xk_out
+
 # ------------------------------------------------------------------------------
 # Floorplan clearances
 # ------------------------------------------------------------------------------
@@ -37,7 +40,8 @@ STRAP     = 1.00   # drain strap height, short to keep load off out
 TRACK     = 0.40   # cross-coupling track width, Metal2
 RISER     = 0.60   # drain riser width, Metal2
 STUB      = 0.30   # gate stub width, Metal1
-PAIR_GAP  = 0.80   # active gap at the centre line
+PAIR_GAP  = 0.80   # active gap at the centre line, pMOS
+KEEP_GAP  = 2.40   # active gap at the centre line, NMOS, holds the keeper
 STACK_GAP = 0.80   # active gap between pull-up and limiter
 MARGIN    = 0.60   # device extent to cell edge
 GRID      = 0.005
@@ -103,11 +107,11 @@ def via_column(x, y0, y1):
 
 
 class Device:
-    def __init__(self, role):
-        kind, width, length, fingers = DEVICES[role]
+    def __init__(self, role, paired=True):
+        kind, width, length, fingers = DEVICES[role] if paired else KEEPER
         finger = round(width / fingers, 3)
-        if fingers % 2 or finger < 0.3 or abs(finger * 100 - round(finger * 100)) > 1e-6:
-            sys.exit(f"level_shifter.py: {role} needs even ng and fingers of at least 0.3 um on a 10 nm grid")
+        if (paired and fingers % 2) or finger < 0.3 or abs(finger * 100 - round(finger * 100)) > 1e-6:
+            sys.exit(f"level_shifter.py: {role} needs even ng (pairs) and fingers of at least 0.3 um on a 10 nm grid")
         self.cell = pcell(kind, w=f"{width}u", l=f"{length}u", ng=fingers)
         self.active = max(boxes(self.cell, ACTIV), key=lambda box: box.area())
         self.strips = [box for box in boxes(self.cell, METAL1) if box.height() >= finger - 1e-6]
@@ -143,6 +147,7 @@ class Device:
 pulldown = Device("pulldown")
 pullup = Device("pullup")
 limiter = Device("limiter")
+keeper = Device("keeper", paired=False)
 
 # ------------------------------------------------------------------------------
 # Rows
@@ -165,7 +170,7 @@ nwell_bottom = pmos_bottom - 0.72
 # inner active edges, distance from the centre line
 pullup_inner  = PAIR_GAP / 2
 limiter_inner = pullup_inner + pullup.width + STACK_GAP
-half          = max(PAIR_GAP / 2 + pulldown.width, limiter_inner + limiter.width) + MARGIN
+half          = max(KEEP_GAP / 2 + pulldown.width, limiter_inner + limiter.width) + MARGIN
 
 # ------------------------------------------------------------------------------
 # Halves
@@ -181,17 +186,19 @@ for side, (drain, gate) in ((-1, ("out", "inn")), (1, ("out_n", "inp"))):
         return inner if side > 0 else -inner - device.width
 
     # pull-down, sources to vss, drains to the Metal2 strap
-    strips = pulldown.put(origin(PAIR_GAP / 2, pulldown), nmos_bottom)
+    strips = pulldown.put(origin(KEEP_GAP / 2, pulldown), nmos_bottom)
     for x in strips[0::2]:
         rect(METAL1, x - 0.08, RAIL, x + 0.08, nmos_bottom)
     for x in strips[1::2]:
         via_column(x, nmos_bottom, nmos_top)
     strap = (nmos_top - 0.1 - min(STRAP, pulldown.height - 0.2), nmos_top - 0.1)
     rect(METAL2, strips[1] - 0.1, strap[0], strips[-2] + 0.1, strap[1])
+    if side < 0:
+        strap_left = strips[-2]
     rect(METAL2_PIN, strips[1] - 0.1, strap[0], strips[-2] + 0.1, strap[1])
     top.shapes(METAL2_PIN).insert(db.DText(drain, db.DTrans(snap((strips[1] + strips[-2]) / 2), snap(sum(strap) / 2))))
     bar = pulldown.gate_bar(below=False)
-    rect(METAL1, side * half, bar[0], side * (PAIR_GAP / 2 + pulldown.width / 2), bar[1])
+    rect(METAL1, side * half, bar[0], side * (KEEP_GAP / 2 + pulldown.width / 2), bar[1])
     rect(METAL1_PIN, side * half, bar[0], side * (half - 0.3), bar[1])
     top.shapes(METAL1_PIN).insert(db.DText(gate, db.DTrans(snap(side * (half - 0.15)), snap(sum(bar) / 2))))
 
@@ -228,7 +235,7 @@ for side, (drain, gate) in ((-1, ("out", "inn")), (1, ("out_n", "inp"))):
 # ------------------------------------------------------------------------------
 # Cross-coupling
 # ------------------------------------------------------------------------------
-# The only departure from the mirror: out crosses on the lower track and out_n on
+# Apart from the keeper, the one departure from the mirror: out crosses on the lower track and out_n on
 # the upper one, each from its own riser to the far pull-up's gate stub.
 
 for side, track in ((-1, track_low), (1, track_high)):
@@ -236,6 +243,21 @@ for side, track in ((-1, track_low), (1, track_high)):
     rect(METAL2, riser_x[side] + side * RISER / 2, track - TRACK / 2, stub_x[far] + far * 0.2, track + TRACK / 2)
     via_column(stub_x[far], track - 0.1, track + 0.1)
     rect(METAL1, stub_x[far] - STUB / 2, track - 0.15, stub_x[far] + STUB / 2, pmos_bottom - 0.24)
+
+# ------------------------------------------------------------------------------
+# Keeper
+# ------------------------------------------------------------------------------
+# Drain to the out strap, source to vss, gate up to the out_n track. It sits at
+# the top of the NMOS row, level with the straps.
+
+left_strip, right_strip = keeper.put(-keeper.width / 2, nmos_top - keeper.height)
+via_column(left_strip, nmos_top - keeper.height, nmos_top)
+rect(METAL1, left_strip - 0.1, nmos_top - 0.7, left_strip + 0.1, nmos_top)
+rect(METAL2, strap_left, strap[0], left_strip + 0.15, strap[1])
+rect(METAL1, right_strip - 0.08, RAIL, right_strip + 0.08, nmos_top - keeper.height)
+keeper.gate_bar(below=False)
+rect(METAL1, -STUB / 2, nmos_top + 0.24, STUB / 2, track_high + 0.15)
+via_column(0.0, track_high - 0.1, track_high + 0.1)
 
 # ------------------------------------------------------------------------------
 # Supplies and wells

@@ -1,0 +1,49 @@
+* ------------------------------------------------------------------------------
+* sequence.sp   supply sequencing, VDDH up before VDDL
+* ------------------------------------------------------------------------------
+* VDDH ramps up in 10 ns while VDDL, the data source and the ring load stay at
+* 0 V. VDDL then comes up, and later goes down again with VDDH still on. The
+* bench starts from every node at 0 V, as at power-up, so it has no nodesets.
+
+.param vdd=1.2 vddh=3.3
+.include ../circuits/leeward_drive.spice
+.include source.inc
+
+* supplies: VDDH first, VDDL from 60 ns to 120 ns
+Vddh vddh 0 PWL(0 0 10n {vddh})
+Vddl vddl 0 PWL(0 0 60n 0 70n {vdd} 120n {vdd} 130n 0)
+
+* din held low by a source on VDDL, test mode off
+Vstim stim 0 PWL(0 0 60n 0 70n {vdd})
+Xsrc stim din vddl 0 data_source
+Vten test_en 0 0
+
+* device under test
+Xdut din test_en pad ret vddl vddh 0 leeward_drive
+Cload pad 0 1p
+Xret ret vddl 0 ring_load
+
+.tran 10p 180n uic
+
+* ------------------------------------------------------------------------------
+* Measurements
+* ------------------------------------------------------------------------------
+* Each current is averaged over the last 10 ns of its state.
+
+.meas tran ih_off  avg i(vddh) from=50n  to=60n
+.meas tran il_off  avg i(vddl) from=50n  to=60n
+.meas tran ih_on   avg i(vddh) from=110n to=120n
+.meas tran il_on   avg i(vddl) from=110n to=120n
+.meas tran ih_down avg i(vddh) from=170n to=180n
+.meas tran pad_off  find v(pad) at=60n
+.meas tran pad_on   find v(pad) at=120n
+.meas tran pad_down find v(pad) at=180n
+
+.meas tran vddh_off_ua  param='abs(ih_off)*1e6'
+.meas tran supply_on_ua param='(abs(ih_on)+abs(il_on))*1e6'
+.meas tran vddh_down_ua param='abs(ih_down)*1e6'
+.meas tran pad_off_v    param='pad_off'
+.meas tran pad_on_v     param='pad_on'
+.meas tran pad_down_v   param='pad_down'
+
+.end
