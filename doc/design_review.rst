@@ -28,10 +28,10 @@ project and was run; *waits* names the part that must be built first.
      - The tester domain owns window, count, pass and done. A free-running Gray
        counter on ring/8 is sampled through two flip-flops when the window
        opens and closes.
-     - Covered now by the directed Icarus cases in ``tests/test_controller.py``
-       (ring held low and high, stopped in the window, window_len 0 and 1,
-       start soon after test_en, test_en dropped). The bench around the model
-       waits for the model.
+     - Covered now by the logic bench and its row logic_bench (ring held low
+       and high, stopped in the window, at 1/20 rate, window_len 0, 1 and 255,
+       start soon after test_en, test_en dropped), with a behavioural ring at
+       the ring bench's typical, slowest and fastest phases.
    * - DR-2
      - The worst corner for duty-cycle distortion (fs, VDDL high, VDDH low,
        hot) was not a CI corner.
@@ -66,9 +66,11 @@ project and was run; *waits* names the part that must be built first.
      - high
      - No clock gate. A ripple divide-by-8 is held in reset while test_en is
        low and released by two flip-flops on ring_clk.
-     - Covered now by the Icarus cases with the ring running and stopped
-       through release. The flow's pulse-width and reset slack rows wait for
-       the flow.
+     - Covered now by the logic bench, where a divider that never leaves
+       reset gives count 0 in every case with a running ring, and by the
+       Icarus reset test and its row logic_reset, with the clocks running and
+       stopped through release. The flow's pulse-width and reset slack rows
+       wait for the flow.
    * - DR-6
      - The fastest ring (ff_cold) was never held against the 0.8 ns closure.
      - medium

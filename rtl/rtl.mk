@@ -12,7 +12,7 @@ RTL_SRC      := $(sort $(wildcard rtl/*.sv))
 RTL_COSIM    := rtl/sim/leeward_cosim.sv
 RTL_VVP      := build/rtl/leeward_cosim.vvp
 
-.PHONY: rtl rtl-test rtl-synth
+.PHONY: rtl logic rtl-synth
 
 rtl: $(RTL_VVP)
 
@@ -21,8 +21,9 @@ $(RTL_VVP): $(RTL_COSIM) $(RTL_SRC) rtl/rtl.mk
 	@mkdir -p $(dir $@)
 	$(RTL_IVERILOG) -g2012 -Wall -s leeward_cosim -o $@ $(RTL_COSIM) $(RTL_SRC)
 
-rtl-test:
-	$(RTL_PYTHON) -m pytest -q tests/test_controller.py
+# logic bench and reset test, as the sign-off bench logic runs them
+logic:
+	$(RTL_PYTHON) -m leeward.logic --work build/logic
 
 rtl-synth: $(RTL_SRC)
 	@mkdir -p build/rtl

@@ -151,5 +151,5 @@ The targets of `rtl/rtl.mk` are run from the repository root through the top Mak
 | Target    | Result                                                                                          |
 |-----------|-------------------------------------------------------------------------------------------------|
 | rtl       | build/rtl/leeward_cosim.vvp for benches/controller.inc                                          |
-| rtl-test  | tests/test_controller.py with the directed Icarus bench tests/cases/controller_tb.sv, under 1 s |
+| logic     | the logic bench and reset test of benches/logic/ in Icarus, figures as the sign-off bench prints |
 | rtl-synth | Yosys read_slang and synth of rtl/*.sv, fails on any latch, cell count in build/rtl/synth.log   |
