@@ -11,6 +11,10 @@ synchroniser on ring_clk releases a ripple divide-by-8 of three toggle flip-flop
 counter runs on ring/8. Only the synchroniser and the first toggle flip-flop are clocked by ring_clk itself. The count
 is held in Gray code straight from flip-flops, and at most one bit changes between two samples.
 
+Each divider stage drives the next through `lt_clk_buf`. It is a plain wire in simulation, and a kit buffer
+(sg13g2_buf_1) when LT_KIT_CELLS is defined, as the flow does. The divided clocks of the constraints are created on
+these buffer outputs, because the clock tree builder fails on a generated clock at a register output.
+
 The tester side runs on tester_clk (1 MHz to 100 MHz). The Gray count is brought in through two flip-flops, converted
 to binary and registered. The window block samples it when the window opens and when it closes and registers the
 difference as the count. The window, count, pass and done are all owned by the tester side, and done never waits on
@@ -24,7 +28,8 @@ holds a wrapper for the ngspice benches, which is never read by Yosys or the flo
 | leeward_test.sv      | leeward_test    | both                 | top, wiring of the blocks below              |
 | lt_reset_sync.sv     | lt_reset_sync   | ring_clk, tester_clk | reset synchroniser, asserted at once         |
 | lt_ring_div8.sv      | lt_ring_div8    | ring_clk             | ripple divide-by-8                           |
-| lt_tff.sv            | lt_tff          | ring_clk, q0, q1     | toggle flip-flop with asynchronous clear     |
+| lt_tff.sv            | lt_tff          | ring_clk, div2, div4 | toggle flip-flop with asynchronous clear     |
+| lt_clk_buf.sv        | lt_clk_buf      | q0, q1, q2           | clock buffer after each divider stage        |
 | lt_gray_counter.sv   | lt_gray_counter | ring/8               | free-running 16-bit Gray counter             |
 | lt_gray2bin.sv       | lt_gray2bin     | none                 | Gray to binary conversion                    |
 | lt_sync2.sv          | lt_sync2        | tester_clk           | two-flip-flop synchroniser of the Gray count |
