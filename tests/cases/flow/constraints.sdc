@@ -1,3 +1,4 @@
+# Excerpt of the slow-corner constraints.sdc of flow/run.sh, without the port delays, loads and drives
 ###############################################################################
 # Created by write_sdc
 ###############################################################################
