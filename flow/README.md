@@ -35,24 +35,24 @@ it keeps that ring's duty cycle of 793.28 ps high and 696.81 ps low.
 
 The constraints hold the exceptions listed below.
 
-| Paths                                      | Exception                                   | Reason                                                      |
-|--------------------------------------------|---------------------------------------------|-------------------------------------------------------------|
-| from rst_n and test_en                     | false path                                  | asynchronous inputs, released by the reset synchronisers    |
-| ring_div8 to tester_clk (Gray count)       | max delay 6.4 ns without clock latency, no hold | one-bit changes through a two-flip-flop synchroniser    |
-| ring reset release to the divided clocks   | no removal check                            | the divider is held in the same reset, so no divided edge comes on the release edge |
+| Paths                                    | Exception                                       | Reason                                                                              |
+|------------------------------------------|-------------------------------------------------|-------------------------------------------------------------------------------------|
+| from rst_n and test_en                   | false path                                      | asynchronous inputs, released by the reset synchronisers                            |
+| ring_div8 to tester_clk (Gray count)     | 6.4 ns max delay without clock latency, no hold | one bit changes at a time, through two flip-flops                                   |
+| ring reset release to the divided clocks | no removal check                                | the divider is held in the same reset, so no divided edge comes on the release edge |
 
 ## 4 Results
 
 The figures of the run of commit a9e73d8 are given in the table below.
 
-| Figure                         | Slow     | Fast     |
-|--------------------------------|----------|----------|
-| worst setup slack              | 0.282 ns | 0.587 ns |
-| worst hold slack               | 0.265 ns | 0.110 ns |
-| worst minimum pulse width slack| 0.141 ns | 0.295 ns |
-| worst recovery or removal slack| 0.145 ns | 0.229 ns |
+| Figure                          | Slow     | Fast     |
+|---------------------------------|----------|----------|
+| worst setup slack               | 0.282 ns | 0.587 ns |
+| worst hold slack                | 0.265 ns | 0.110 ns |
+| worst minimum pulse width slack | 0.141 ns | 0.295 ns |
+| worst recovery or removal slack | 0.145 ns | 0.229 ns |
 
-The die is 222.89 um by 222.89 um and holds 896 cells without fill, and detailed routing ended with 0 violations.
+The die is 222.89 um by 222.89 um and holds 896 core cells (fill, tie and antenna cells not counted), and detailed routing ended with 0 violations.
 The worst pulse width is the low phase of ring_clk at the reset synchroniser, and the worst recovery is the ring reset
 release into the divider's first flip-flop.
 
