@@ -7,7 +7,7 @@ CONFIG := signoff/leeward.toml
 CORE   := signoff/core.toml
 BENCHES_TT := edges dcd eye eye_fast ring function
 
-.PHONY: all build test check tt signoff crossings clean
+.PHONY: all build test check tt signoff crossings flow datasheet clean
 
 all: build
 
@@ -56,6 +56,29 @@ crossings: build
 	        signoff sim $(CORE) $$bench --corner $$corner $$at --samples 0 | tee build/crossings/$$name.$$bench.txt || exit 1; \
 	    done; \
 	done
+
+# ------------------------------------------------------------------------------
+# Controller flow and datasheet
+# ------------------------------------------------------------------------------
+
+flow: build
+	bash flow/run.sh
+
+# Tables and plots of the datasheet from the last signoff run of both
+# configurations. RUN names that run in every table and plot.
+RUN ?= $(error name the sign-off run, for example RUN="signoff run on commit abc1234")
+
+datasheet:
+	$(PYTHON) doc/datasheet_tables.py --run "$(RUN)"
+	$(PYTHON) doc/plot_rows.py --run "$(RUN)"
+	$(PYTHON) doc/plot_eye.py build/signoff/leeward/spec/eye/tt/pad.txt --swing 3.3 --title "pad at tt, $(RUN)" --out doc/eye_tt.png
+	$(PYTHON) doc/plot_eye.py build/signoff/leeward/spec/eye/$(EYE_WORST)/pad.txt --swing $(EYE_WORST_VDDH) --title "pad at $(EYE_WORST), $(RUN)" --out doc/eye_worst.png
+	$(PYTHON) doc/plot_layout.py build/layout/level_shifter.gds --out doc/level_shifter.png
+	$(PYTHON) doc/plot_layout.py build/layout/output_stage.gds --out doc/output_stage.png
+
+# the corner of the narrowest PRBS7 eye in the last runs, and its VDDH
+EYE_WORST      ?= sf_cold
+EYE_WORST_VDDH ?= 3.6
 
 # the test command of the README and of CI
 check: test rules signoff

@@ -213,3 +213,33 @@ enough Metal2 for M2.d, and a tie strip is lengthened where its contacts would
 come 0.17 um from the guard ring's. Tables with final fingers from 2.0 to
 6.0 um and with the longer gate lengths then gave DRC and LVS clean cells
 (``signoff run signoff/core.toml --only drc,lvs`` for each table).
+
+16. Pad driven from both rails at power-up without VDDL
+------------------------------------------------------
+
+With VDDH ramped up in 10 ns while VDDL stayed at 0 V, VDDH drew 17.7 mA and
+the pad sat at 1.26 V (sequence bench, ``signoff sim`` at tt). Neither
+shifter pull-down is driven without VDDL, so the latch settled with out at
+3.3 V and out_n at 1.8 V, which left the final pMOS on and the final NMOS
+half on. With VDDL removed while VDDH stays, the latch keeps its last full
+state and no current flows. The fix is a 0.3 um sg13_hv NMOS keeper from out
+to ground, gated by out_n, so that the only state without VDDL is out low
+and out_n high, and the pad is held low. Three keepers were drawn and run on
+the extracted core (``signoff sim`` of the dcd bench, no mismatch, at the 20
+supply and temperature ends):
+
+* A 1 um keeper on out moved tpHL - tpLH by +14 ps at sf_cold (25.9 against
+  11.8 ps at 85 C and 3.6 V), too close to the 30 ps skew bound once
+  mismatch adds about 13 ps.
+* A 0.3 um keeper on out_n, gated by out, held the pad high instead and
+  moved the skew the other way, to 19.5 ps at ss_hot, -20 C, 3.0 V
+  (9.3 ps before).
+* A 0.3 um keeper on out with an equal gate load on out gave the same skew
+  as the keeper alone (18.3 and 18.0 ps with 0.3 and 0.6 um loads), so the
+  load was dropped.
+
+The 0.3 um keeper on out was kept. With 10 mismatch seeds at every point of
+sf_cold, ff_hot and tt the worst skew is 27.2 ps (sf_cold, 85 C, 3.6 V,
+24.7 ps before), the duty-cycle distortion 34.7 ps and the dead time
+58.4 ps. The VDDH current with VDDL at 0 V is 18 to 49 nA at the five
+corners and the pad stays at 0 V.
