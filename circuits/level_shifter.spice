@@ -21,7 +21,8 @@ Xp_out  mid   out_n vddh vddh sg13_hv_pmos w=6u l=0.40u ng=2 $ mirror of Xp_outn
 Xl_outn out_n inp mid_n vddh sg13_hv_pmos w=6u l=0.40u ng=2 $ equal to the pull-up, VSG only VDDH - VDDL while its input is high
 Xl_out  out   inn mid   vddh sg13_hv_pmos w=6u l=0.40u ng=2 $ mirror of Xl_outn
 
-* power-up keeper
-Xk_out  out   out_n vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 $ out low whenever out_n is high, so VDDH up without VDDL leaves pad low
+* keepers, a weak NMOS latch for a full-rail state without VDDL
+Xk_out  out   out_n vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 $ minimum size, out low whenever out_n is high
+Xk_outn out_n out   vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 $ mirror of Xk_out
 
 .ends level_shifter

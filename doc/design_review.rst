@@ -8,8 +8,9 @@ Design review
 The plan was reviewed by working concrete cases through it at the worst
 corner. The findings below keep the review's identifiers. The second review's
 case is R2-1. The review of the first landing at the ends of the ranges gave
-DR-10 to DR-15, and the review of the changed predriver and output stage gave
-R3-1 to R3-5. *Covered now* means the named test or run exists in this
+DR-10 to DR-16, the review of the changed predriver and output stage gave
+R3-1 to R3-5, and the review of the level shifter's power-up keeper gave
+R4-1 to R4-3. *Covered now* means the named test or run exists in this
 project and was run; *waits* names the part that must be built first.
 
 .. list-table::
@@ -209,3 +210,39 @@ project and was run; *waits* names the part that must be built first.
        the turn-on gate crossing, negative on an overlap (the first landing
        read -284 ps at tt).
      - The dcd and edges benches.
+   * - DR-16
+     - With VDDL at 0 V and VDDH on, the final stage conducts from rail to
+       rail: 17.5 mA from VDDH with the pad at 1.26 V at tt.
+     - high
+     - A pair of minimum-size keepers under the shifter's pMOS pair (R4-1).
+       Without VDDL the shifter then rests in one of its two full-rail
+       states, and the power-up order is stated in the datasheet.
+     - The own row vddh_current_vddl_off, sequence bench with a 10 us VDDH
+       ramp, 10 seeds at every corner.
+   * - R4-1
+     - One 0.3 um keeper on out loses on a slow VDDH ramp. At sf, -20 C,
+       3.6 V with a 10 us ramp, 5 of 8 mismatch seeds left out high and
+       out_n near 1.7 V, with 0.33 to 0.37 mA from VDDH and the pad at 3.6 V.
+       The bench's 10 ns ramp passed the same seeds.
+     - high
+     - A second keeper on out_n, gated by out, so the two form a latch and
+       out_n can no longer float between two off stacks. The bench ramps
+       VDDH over 10 us.
+     - The vddh_current_vddl_off row with 10 seeds at every corner.
+   * - R4-2
+     - With VDDL removed while din is high, the pad stays at VDDH with no
+       current, so the pad is not always held low without VDDL.
+     - medium
+     - None in the circuit. Without VDDL the pad rests at either rail with
+       no current, and the datasheet states that VDDL should be up before
+       the pad level is relied on.
+     - The datasheet's power-up section. The sequence bench removes VDDL
+       with din low only.
+   * - R4-3
+     - The extracted netlist in ``build/extracted`` was older than the
+       layout it was quoted for.
+     - low
+     - None needed in the design. ``signoff sim`` and ``signoff run``
+       extract the layout afresh on every run, and the figures quoted
+       come from those runs.
+     - Every sign-off run.

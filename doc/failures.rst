@@ -221,25 +221,32 @@ With VDDH ramped up in 10 ns while VDDL stayed at 0 V, VDDH drew 17.7 mA and
 the pad sat at 1.26 V (sequence bench, ``signoff sim`` at tt). Neither
 shifter pull-down is driven without VDDL, so the latch settled with out at
 3.3 V and out_n at 1.8 V, which left the final pMOS on and the final NMOS
-half on. With VDDL removed while VDDH stays, the latch keeps its last full
-state and no current flows. The fix is a 0.3 um sg13_hv NMOS keeper from out
-to ground, gated by out_n, so that the only state without VDDL is out low
-and out_n high, and the pad is held low. Three keepers were drawn and run on
-the extracted core (``signoff sim`` of the dcd bench, no mismatch, at the 20
-supply and temperature ends):
+half on. Three single keepers were drawn and run on the extracted core
+(``signoff sim`` of the dcd bench, no mismatch, at the 20 supply and
+temperature ends):
 
-* A 1 um keeper on out moved tpHL - tpLH by +14 ps at sf_cold (25.9 against
-  11.8 ps at 85 C and 3.6 V), too close to the 30 ps skew bound once
-  mismatch adds about 13 ps.
-* A 0.3 um keeper on out_n, gated by out, held the pad high instead and
-  moved the skew the other way, to 19.5 ps at ss_hot, -20 C, 3.0 V
-  (9.3 ps before).
-* A 0.3 um keeper on out with an equal gate load on out gave the same skew
-  as the keeper alone (18.3 and 18.0 ps with 0.3 and 0.6 um loads), so the
-  load was dropped.
+* A 1 um NMOS from out to ground, gated by out_n, moved tpHL - tpLH by
+  +14 ps at sf_cold (25.9 against 11.8 ps at 85 C and 3.6 V), too close to
+  the 30 ps skew bound once mismatch adds about 13 ps.
+* A 0.3 um keeper on out_n, gated by out, moved the skew the other way, to
+  19.5 ps at ss_hot, -20 C, 3.0 V (9.3 ps before).
+* A 0.3 um keeper on out, with or without an equal gate load on out, gave
+  27.2 ps worst skew with 10 mismatch seeds (sf_cold, 85 C, 3.6 V, 24.7 ps
+  before) and 18 to 49 nA from VDDH with VDDL off at the five corners.
 
-The 0.3 um keeper on out was kept. With 10 mismatch seeds at every point of
-sf_cold, ff_hot and tt the worst skew is 27.2 ps (sf_cold, 85 C, 3.6 V,
-24.7 ps before), the duty-cycle distortion 34.7 ps and the dead time
-58.4 ps. The VDDH current with VDDL at 0 V is 18 to 49 nA at the five
-corners and the pad stays at 0 V.
+The review of that change (R4-1) showed that the single 0.3 um keeper loses
+on a slow VDDH ramp. At sf, -20 C, 3.6 V with a 10 us ramp, leakage and
+mismatch set the latch while both sides were below threshold, out went high,
+out_n floated near 1.7 V between two off stacks, and VDDH drew about 0.4 mA
+with the pad at 3.6 V (5 of 8 seeds on the extracted shifter, hand runs). The
+10 ns ramp of the bench hid this. The fix is a pair of 0.3 um keepers, one on
+each output and gated by the other, which make a weak NMOS latch under the
+pMOS pair. Every state without VDDL is then one of the two full-rail states,
+both with no current, and the pair keeps the shifter symmetric, so each
+keeper's skew shift cancels the other's. With 10 seeds at the 20 supply and
+temperature ends of every corner, the worst skew is 22.4 ps, the duty-cycle
+distortion 29.4 ps (both sf_cold, 85 C, 3.6 V) and the dead time 54.4 ps, and
+the delay at ss_hot, 85 C, 3.0 V is 1101 ps (``signoff sim`` of the dcd and
+edges benches on the extracted core). The bench now ramps VDDH over 10 us and
+its row runs 10 mismatch seeds at every corner. Some seeds leave the pad at
+VDDH, none draws more than 0.1 nA.

@@ -25,8 +25,9 @@ DEVICES = {
     "limiter":  ("pmosHV",  6.0,  0.40,  2),  # Xl_out, Xl_outn
 }
 
-# The keeper has no mirror. It sits on the centre line between the pull-downs.
-KEEPER = ("nmosHV", 0.3, 0.45, 1)  # Xk_out
+# The keepers are a mirror pair, on either side of the centre line between the
+# pull-downs. ng = 1, so each keeper has one source and one drain strip.
+KEEPER = ("nmosHV", 0.3, 0.45, 1)  # Xk_out, Xk_outn
 
 # ------------------------------------------------------------------------------
 # Floorplan clearances
@@ -41,7 +42,7 @@ TRACK     = 0.40   # cross-coupling track width, Metal2
 RISER     = 0.60   # drain riser width, Metal2
 STUB      = 0.30   # gate stub width, Metal1
 PAIR_GAP  = 0.80   # active gap at the centre line, pMOS
-KEEP_GAP  = 2.40   # active gap at the centre line, NMOS, holds the keeper
+KEEP_GAP  = 4.10   # active gap at the centre line, NMOS, holds the keepers
 STACK_GAP = 0.80   # active gap between pull-up and limiter
 MARGIN    = 0.60   # device extent to cell edge
 GRID      = 0.005
@@ -180,6 +181,7 @@ half          = max(KEEP_GAP / 2 + pulldown.width, limiter_inner + limiter.width
 
 riser_x = {}
 stub_x = {}
+strap_inner = {}
 for side, (drain, gate) in ((-1, ("out", "inn")), (1, ("out_n", "inp"))):
 
     def origin(inner, device):
@@ -193,8 +195,7 @@ for side, (drain, gate) in ((-1, ("out", "inn")), (1, ("out_n", "inp"))):
         via_column(x, nmos_bottom, nmos_top)
     strap = (nmos_top - 0.1 - min(STRAP, pulldown.height - 0.2), nmos_top - 0.1)
     rect(METAL2, strips[1] - 0.1, strap[0], strips[-2] + 0.1, strap[1])
-    if side < 0:
-        strap_left = strips[-2]
+    strap_inner[side] = strips[-2] if side < 0 else strips[1]
     rect(METAL2_PIN, strips[1] - 0.1, strap[0], strips[-2] + 0.1, strap[1])
     top.shapes(METAL2_PIN).insert(db.DText(drain, db.DTrans(snap((strips[1] + strips[-2]) / 2), snap(sum(strap) / 2))))
     bar = pulldown.gate_bar(below=False)
@@ -235,7 +236,7 @@ for side, (drain, gate) in ((-1, ("out", "inn")), (1, ("out_n", "inp"))):
 # ------------------------------------------------------------------------------
 # Cross-coupling
 # ------------------------------------------------------------------------------
-# Apart from the keeper, the one departure from the mirror: out crosses on the lower track and out_n on
+# The one departure from the mirror: out crosses on the lower track and out_n on
 # the upper one, each from its own riser to the far pull-up's gate stub.
 
 for side, track in ((-1, track_low), (1, track_high)):
@@ -247,17 +248,21 @@ for side, track in ((-1, track_low), (1, track_high)):
 # ------------------------------------------------------------------------------
 # Keeper
 # ------------------------------------------------------------------------------
-# Drain to the out strap, source to vss, gate up to the out_n track. It sits at
-# the top of the NMOS row, level with the straps.
+# Each keeper's outer strip is its drain, on its side's strap, and its inner
+# strip its source, down to vss. Its gate rises to the other side's track.
 
-left_strip, right_strip = keeper.put(-keeper.width / 2, nmos_top - keeper.height)
-via_column(left_strip, nmos_top - keeper.height, nmos_top)
-rect(METAL1, left_strip - 0.1, nmos_top - 0.7, left_strip + 0.1, nmos_top)
-rect(METAL2, strap_left, strap[0], left_strip + 0.15, strap[1])
-rect(METAL1, right_strip - 0.08, RAIL, right_strip + 0.08, nmos_top - keeper.height)
-keeper.gate_bar(below=False)
-rect(METAL1, -STUB / 2, nmos_top + 0.24, STUB / 2, track_high + 0.15)
-via_column(0.0, track_high - 0.1, track_high + 0.1)
+KEEPER_X = 0.20
+for side, track in ((-1, track_high), (1, track_low)):
+    strips = keeper.put(KEEPER_X if side > 0 else -KEEPER_X - keeper.width, nmos_top - keeper.height)
+    drain, source = (strips[0], strips[1]) if side < 0 else (strips[1], strips[0])
+    via_column(drain, nmos_top - keeper.height, nmos_top)
+    rect(METAL1, drain - 0.1, nmos_top - 0.7, drain + 0.1, nmos_top)
+    rect(METAL2, strap_inner[side], strap[0], drain - side * 0.15, strap[1])
+    rect(METAL1, source - 0.08, RAIL, source + 0.08, nmos_top - keeper.height)
+    gate_x = keeper.x + keeper.gates[0].center().x
+    keeper.gate_bar(below=False)
+    rect(METAL1, gate_x - STUB / 2, nmos_top + 0.24, gate_x + STUB / 2, track + 0.15)
+    via_column(gate_x, track - 0.1, track + 0.1)
 
 # ------------------------------------------------------------------------------
 # Supplies and wells

@@ -1,0 +1,282 @@
+.. ------------------------------------------------------------------------------
+.. datasheet.rst   leeward-drive datasheet
+.. ------------------------------------------------------------------------------
+
+========================
+Leeward-drive datasheet
+========================
+
+1 Description
+=============
+
+Leeward-drive is a 1.2 V to 3.3 V level-shifting output driver on IHP SG13G2.
+It takes core-domain NRZ data at 1 Gb/s on din and drives a capacitive
+modulator electrode of 1 pF on pad rail to rail. A return buffer brings the
+pad back to the core domain as ret. In test mode the driver and the return
+buffer close an inverting ring, which clocks the test controller
+``leeward_test``, and the controller counts the ring over a window of tester
+cycles.
+
+The data path has four transistor blocks, shown below. The predriver
+(sg13_lv, VDDL) selects din or the loopback through NAND gates and gives a
+complementary pair through a phase splitter. The level shifter (sg13_hv,
+VDDH) is cross-coupled, with a current-limiting pMOS in series with each
+cross-coupled pMOS, and a small keeper holds its state when VDDL is absent.
+The output stage is a split-gate sg13_hv driver: the final pMOS and NMOS have
+gate chains of their own, fed from the two shifter outputs, so each pad edge
+is started by a rising shifter output and both edges carry the same shifter
+delay. The output stage is break-before-make by timing. The return buffer is a
+thick-gate inverter on VDDL followed by a core inverter.
+
+::
+
+    din ─────> [predriver] ──inp/inn──> [level_shifter] ──out──> [output_stage] ──┬──> pad (1 pF)
+    test_en ─┬─> sg13_lv, VDDL          sg13_hv, VDDH   ──out_n─> split-gate      │
+             │        ^                                           sg13_hv taper    v
+             │        └───────────────── ret <──── [return_buffer] <──────────────┘
+             │                            │         hv inverter on VDDL, lv inverter
+             v                            v
+          [leeward_test]  ring/8 Gray counter, tester window, count, pass, done
+
+The level shifter and the output stage form the drawn core. The predriver,
+the return buffer and the controller are delivered as a netlist and RTL.
+
+2 Ports
+=======
+
+The ports of the top cell ``leeward_drive`` are listed below.
+
+=========  =========  ======  ==========================================
+Port       Direction  Domain  Function
+=========  =========  ======  ==========================================
+din        in         VDDL    NRZ data, driven by a 1.2 V inverter
+test_en    in         VDDL    test mode, closes the ring, static
+pad        out        VDDH    modulator electrode, 1 pF
+ret        out        VDDL    replica of pad, clocks the controller
+vddl       supply             1.08 to 1.32 V
+vddh       supply             3.0 to 3.6 V
+vss        ground             common ground
+=========  =========  ======  ==========================================
+
+3 Operating conditions
+======================
+
+The driver is specified over the ranges below. Every figure of section 4
+holds over all of them at once.
+
+====================================  ===============================
+Condition                             Range
+====================================  ===============================
+VDDL                                  1.08 to 1.32 V
+VDDH                                  3.0 to 3.6 V
+Junction temperature                  -20 to 85 C
+Load on pad                           1 pF
+din source                            sg13_lv inverter, 4 um NMOS and
+                                      8 um pMOS, fed through 50 ohm
+Load on ret                           three flip-flop clock pins
+                                      (about 8 fF)
+====================================  ===============================
+
+The figures hold for the din source above. With a 1 um and 2 um inverter
+instead, the nominal \|tpLH - tpHL\| grew from 11.8 to 18.5 ps and the delay
+from 1100 to 1143 ps (dcd bench at sf_cold, ss_hot, fs_hot and ff_hot and
+their supply and temperature ends, with the source changed, commit 83ba3d6,
+before the keeper). A weaker source is not covered.
+
+3.1 Device voltages
+-------------------
+
+The SG13G2 Process Specification (sections 2.4 and 2.5) rates sg13_hv devices
+for 3.3 V of VGS at gate lengths of at least 0.6 um (NMOS) and 0.5 um (pMOS).
+The level shifter and the output stage use the minimum lengths (0.45 and
+0.40 um) with VDDH across them, because at the rated lengths the delay reached
+1704 ps at ss, 1.08 V, 3.0 V, 85 C against the 1200 ps limit. The VDDH range
+itself reaches 3.6 V, above that rating. Over the corners the sg13_hv nodes
+swing up to 0.27 V above VDDH and 0.48 V below ground (the shifter outputs,
+coupled through the pull-downs' gate-drain capacitance), and the largest
+voltage across an sg13_hv device is 4.08 V at fs_hot, -20 C, VDDH 3.6 V (dcd
+bench, CI run on commit 7380842). This is listed as unmet in the pending list
+of the project.
+
+3.2 Power-up and power-down
+---------------------------
+
+VDDL should come up with or before VDDH, and din should be valid before the
+pad level is relied on. The order is not required for safety. Without VDDL
+neither shifter pull-down is driven, and a pair of minimum-size keepers under
+the shifter's pMOS pair then holds it in one of its two full-rail states, so
+exactly one final device is on and no current flows from VDDH to ground. The
+pad then rests at 0 V or at VDDH, as leakage and mismatch decide while VDDH
+comes up, and it follows din once VDDL is up. When VDDL is removed while VDDH
+stays, the shifter keeps its last state and the pad its last level.
+
+The sequence bench ramps VDDH to its corner value over 10 us with VDDL at
+0 V, then brings VDDL up and down again with din low. The VDDH current with
+VDDL off is the own row vddh_current_vddl_off of section 4, at most 2 uA at
+every corner with 10 mismatch seeds. Before the keepers were added, VDDH drew
+17.7 mA at tt with VDDL off and the pad sat at 1.26 V.
+
+4 Electrical characteristics
+============================
+
+The tables below were written by ``doc/datasheet_tables.py`` from
+``signoff run`` of both configurations, named in the tables' header. Each
+column is the worst value at that corner over both ends of temperature and
+VDDH and, where the row has mismatch, over 10 fixed seeds. The corners are
+given below.
+
+=========  =======  ======  ======  =====
+Corner     Process  VDDL    VDDH    Temp
+=========  =======  ======  ======  =====
+tt         tt       1.20 V  3.3 V   25 C
+sf_cold    sf       1.08 V  3.6 V   -20 C
+ss_hot     ss       1.08 V  3.0 V   85 C
+ff_hot     ff       1.32 V  3.6 V   85 C
+fs_hot     fs       1.32 V  3.0 V   85 C
+=========  =======  ======  ======  =====
+
+In the Source column, *extracted core* means the level shifter and output
+stage extracted from their layout (capacitance only) with the predriver and
+return buffer as schematics with estimated wire loads, *extracted cell* one
+drawn cell alone, *model against extracted core* the Verilog-A model of
+section 6 compared with the extracted core at the same corner, *RTL* the
+controller in Icarus and *routed logic* the controller after the OpenROAD
+flow. The sign-off tool itself labels the driver's rows as schematic,
+because two blocks stay schematic.
+
+.. include:: characteristics.rst
+
+The pad edges and the delay at each of the 20 corner, temperature and VDDH
+points are plotted below.
+
+.. image:: edges.png
+
+The duty-cycle distortion and \|tpLH - tpHL\| of every mismatch seed are
+plotted below.
+
+.. image:: duty.png
+
+The PRBS7 pad eyes at 1 Gb/s at tt and at the corner of the narrowest eye
+are shown below.
+
+.. image:: eye_tt.png
+.. image:: eye_worst.png
+
+5 Test mode and controller
+==========================
+
+5.1 Operation
+-------------
+
+In test mode (test_en high) the driver and the return buffer close an
+inverting ring, and ret clocks ``leeward_test`` as ring_clk. A tester drives
+rst_n low and then high, sets window_len and the two limits, and raises start
+at least three tester_clk edges after rst_n rises. The window opens on the
+first tester_clk edge that sees start high (E0) and lasts exactly window_len
+tester cycles. done rises at E0 + window_len + 4 and holds until the next
+start. count then holds the ring/8 edges in the window modulo 2^16, and pass
+is high when limit_lo ≤ count ≤ limit_hi. A dead or stopped ring gives
+count 0 and done on time, so the tester never waits on the ring.
+
+The controller's pins are listed below.
+
+==================  =========  ========  ===============================================
+Pin                 Direction  Width     Function
+==================  =========  ========  ===============================================
+ring_clk            in         1         ring clock from ret
+test_en             in         1         closes the ring, low holds the ring side in reset
+tester_clk          in         1         tester clock, 1 MHz to 100 MHz
+rst_n               in         1         asynchronous reset, active low
+start               in         1         rising edge starts a measurement
+window_len          in         8         window in tester cycles, 0 to 255
+limit_lo, limit_hi  in         16 each   inclusive pass limits
+count               out        16        ring/8 edges in the window, modulo 2^16
+pass                out        1         count within the limits
+done                out        1         result valid
+==================  =========  ========  ===============================================
+
+The ring period at the corners, from the ring bench at each end of
+temperature, is about 2.1 ns at tt, 3.2 ns at its slowest (ss_hot, 85 C) and
+1.49 ns at its fastest (ff at 1.32 V, 3.6 V, -20 C, a crossing of the ranges),
+so a 255-cycle window of a 1 MHz tester holds up to about 21,400 counts.
+
+5.2 Verification of the controller
+----------------------------------
+
+The logic bench ``benches/logic/logic_tb.sv`` runs the controller in Icarus
+against a behavioural ring at the ring bench's typical (2109.1 ps), slowest
+(3201.7 ps) and fastest (1490.1 ps) periods and duty cycles, and at the
+0.8 ns clock of the timing closure. Every measurement must give done exactly
+on time, a count within 1 of the ring edges in the window divided by 8, the
+right pass and no unknown output. The reset test ``benches/logic/reset_tb.sv``
+requires every output to be known at every sample after rst_n is asserted.
+The cases are grouped below.
+
+==========  ======================================================================
+Group       Cases
+==========  ======================================================================
+dead ring   held low, held high, stopped high and low in the window, test_en
+            dropped in the window
+windows     window_len 0, 1 and 255, 1 MHz tester with window 255
+ring rates  typical, slowest, fastest, 1.25 GHz, 625 MHz, 290 MHz, 1/20 of the
+            slowest
+limits      below, inside and above, equal to either limit, one beyond either limit
+sequencing  start two cycles after test_en, start on the edge of test_en, second
+            start ignored, count wrap
+reset       power-on with no clock, in the window with both clocks running, both
+            stopped, tester stopped, ring dead, with test_en
+==========  ======================================================================
+
+5.3 Timing closure
+------------------
+
+The controller is taken from RTL to a routed layout by ``flow/run.sh``, the
+kit's stock OpenROAD flow on ihp-sg13g2. The flow repairs the slow (1.08 V,
+125 C) and fast (1.32 V, -40 C) standard-cell corners together, and final
+timing is then run on the routed database with extracted parasitics, one
+corner at a time. ring_clk is constrained at 0.8 ns with the fastest ring's
+duty cycle (low phase 0.374 ns), the divided clocks are created on a buffer
+after each toggle flip-flop, tester_clk is 10 ns, and a 5 % derate (0.95
+early, 1.05 late) is applied at both corners. The Gray count crosses to the
+tester domain under a 6.4 ns maximum delay. The settings are given below, and
+the slacks are in the table of section 4.
+
+====================  ==========================================================
+Item                  Value
+====================  ==========================================================
+Corners               slow 1.08 V 125 C, fast 1.32 V -40 C
+Clocks                ring_clk 0.8 ns (0.426 ns high, 0.374 ns low), ring/2,
+                      ring/4, ring/8 generated, tester_clk 10 ns
+Derate                0.95 early, 1.05 late
+Die                   222.89 um x 222.89 um, utilisation 35 %
+Cells                 896 core cells
+====================  ==========================================================
+
+LVS of the routed logic is not run, because the flow's ``make lvs`` fails as
+installed, and the kit's DRC deck is not run on it.
+
+6 Behavioural model
+===================
+
+7 Layout
+========
+
+The level shifter and the output stage form the core, drawn by
+``layout/level_shifter.py`` and ``layout/output_stage.py`` from the kit's
+PCells. Both cells are DRC clean and match their schematics in LVS. The
+sizes and the project's own rule figures are given below.
+
+=============  ================  ======================  ==========================
+Cell           Size              Farthest N+ from a tie  Wide-metal spacing errors
+=============  ================  ======================  ==========================
+level_shifter  24.12 x 14.81 um  4.9 um                  0
+output_stage   43.92 x 26.44 um  5.2 um                  0
+=============  ================  ======================  ==========================
+
+The shifter is mirror-symmetric about its centre line, apart from the keeper
+on that line. The final devices are split into segments of four (pMOS) and two
+(NMOS) fingers between tie strips, with a guard ring round each, and wide
+Metal3 and Metal4 plates carry VDDH, VSS and the pad.
+
+.. image:: level_shifter.png
+.. image:: output_stage.png
