@@ -14,12 +14,13 @@ all: build
 include sizing/sizing.mk
 include rtl/rtl.mk
 include layout/layout.mk
+include model/model.mk
 
 # ------------------------------------------------------------------------------
 # Build from source
 # ------------------------------------------------------------------------------
 
-build: sizing rtl layout
+build: sizing rtl layout model
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
