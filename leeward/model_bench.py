@@ -28,7 +28,7 @@ HALF_LOAD = 0.5e-12
 RET_EXTRA = 20e-15
 
 # stop times of the decks, which each run must reach
-STOPS = {"predriver": 14e-9, "core": 10e-9, "return": 10e-9, "driver": 10e-9, "model": 10e-9}
+STOPS = {"chain": 10e-9, "loop": 10e-9, "return": 10e-9, "driver": 10e-9, "model": 10e-9}
 
 
 class RunError(RuntimeError):
@@ -131,9 +131,9 @@ def run(settings, jobs):
 
     # transistor decks
     decks = {
-        "predriver": render("predriver", folder, header=header, netlist=netlist),
-        "core": render("core", folder, header=header, netlist=netlist,
-                       load=f"{LOAD:g}", half_load=f"{HALF_LOAD:g}"),
+        "chain": render("chain", folder, header=header, netlist=netlist,
+                        load=f"{LOAD:g}", half_load=f"{HALF_LOAD:g}"),
+        "loop": render("loop", folder, header=header, netlist=netlist),
         "driver": render("driver", folder, header=header,
                          cells=f".include {netlist}\n{top_cell()}",
                          nodeset=".nodeset v(pad)=0 v(ret)=0 v(xdut.ls_p)=0 v(xdut.ls_n)={vddh}",
@@ -144,32 +144,32 @@ def run(settings, jobs):
                    for name, deck in decks.items()}
         waves = {name: future.result() for name, future in futures.items()}
 
-    # block figures, the return buffer on the core deck's pad
-    pre = model_fit.predriver(waves["predriver"], vddl)
-    core = model_fit.core(waves["core"], vddl, vddh, LOAD, HALF_LOAD)
-    core_wave = waves["core"]
+    # block figures, the return buffer on the chain deck's full-load pad
+    chain = model_fit.chain(waves["chain"], vddl, vddh, LOAD, HALF_LOAD)
+    loop = model_fit.loop(waves["loop"], vddl)
+    chain_wave = waves["chain"]
     deck = render("return", folder, header=header, netlist=netlist,
-                  pad_points=replay_points(core_wave.time, core_wave["pad_a"]),
+                  pad_points=replay_points(chain_wave.time, chain_wave["pad_a"]),
                   extra=f"{RET_EXTRA:g}", stop=f"{STOPS['return']:g}")
     ret = model_fit.return_buffer(simulate(deck, "return.txt", STOPS["return"]),
                                   vddl, vddh, RET_EXTRA)
 
     # fit and model run
-    fit = model_fit.fit(pre, core, ret, LOAD)
+    fit = model_fit.fit(chain, loop, ret, LOAD)
     model_fit.check_covers(fit, SOURCE)
     deck = render("driver", folder, deck="model", header=header, cells=model_cells(folder, fit),
                   nodeset=".nodeset v(pad)=0 v(ret)=0",
                   osdi=f"pre_osdi {OSDI}", output="model.txt")
     model = model_fit.driver(simulate(deck, "model.txt", STOPS["model"]), vddl, vddh)
     transistors = model_fit.driver(waves["driver"], vddl, vddh)
-    return pre, core, ret, fit, transistors, model
+    return chain, loop, ret, fit, transistors, model
 
 
-def report(pre, core, ret, fit, transistors, model):
+def report(chain, loop, ret, fit, transistors, model):
     figures = {}
 
     # block benches
-    for name, value in {**pre, **core, **ret}.items():
+    for name, value in {**chain, **loop, **ret}.items():
         if "_r_" in name:
             figures[f"{name}_ohm"] = value
         elif "_c_" in name:

@@ -179,32 +179,32 @@ def check_covers(fit, path):
 # taken are those of the decks' stimuli, past the first edges so that the
 # shifter latch has settled from the operating point.
 
-def predriver(wave, vddl):
-    half = vddl / 2
-    return {
-        "pre_tplh":  delay(wave, "din", half, "rise", "inp", half, "rise", 4e-9),
-        "pre_tphl":  delay(wave, "din", half, "fall", "inn", half, "rise", 6e-9),
-        "loop_tplh": delay(wave, "ret", half, "fall", "inp", half, "rise", 9e-9),
-        "loop_tphl": delay(wave, "ret", half, "rise", "inn", half, "rise", 11e-9),
-    }
-
-
-def core(wave, vddl, vddh, load, half_load):
+def chain(wave, vddl, vddh, load, half_load):
     low, high = vddl / 2, vddh / 2
     figures = {
-        "shifter_tplh":   delay(wave, "inp_a", low, "rise", "out_a", high, "rise", 5e-9),
-        "shifter_tplh_n": delay(wave, "inn_a", low, "rise", "outn_a", high, "rise", 7e-9),
-        "stage_tplh":     delay(wave, "out_a", high, "rise", "pad_a", high, "rise", 5e-9),
-        "stage_tphl":     delay(wave, "outn_a", high, "rise", "pad_a", high, "fall", 7e-9),
-        "stage_rise":     edge_time(wave, "pad_a", vddh, "rise", 5e-9),
-        "stage_fall":     edge_time(wave, "pad_a", vddh, "fall", 7e-9),
-        "stage_rise_b":   edge_time(wave, "pad_b", vddh, "rise", 5e-9),
-        "stage_fall_b":   edge_time(wave, "pad_b", vddh, "fall", 7e-9),
+        "pre_tplh":       delay(wave, "din_a", low, "rise", "inp_a", low, "rise", 4e-9),
+        "pre_tphl":       delay(wave, "din_a", low, "fall", "inn_a", low, "rise", 6e-9),
+        "shifter_tplh":   delay(wave, "inp_a", low, "rise", "out_a", high, "rise", 4e-9),
+        "shifter_tplh_n": delay(wave, "inn_a", low, "rise", "outn_a", high, "rise", 6e-9),
+        "stage_tplh":     delay(wave, "out_a", high, "rise", "pad_a", high, "rise", 4e-9),
+        "stage_tphl":     delay(wave, "outn_a", high, "rise", "pad_a", high, "fall", 6e-9),
+        "stage_rise":     edge_time(wave, "pad_a", vddh, "rise", 4e-9),
+        "stage_fall":     edge_time(wave, "pad_a", vddh, "fall", 6e-9),
+        "stage_rise_b":   edge_time(wave, "pad_b", vddh, "rise", 4e-9),
+        "stage_fall_b":   edge_time(wave, "pad_b", vddh, "fall", 6e-9),
     }
     figures["stage_r_up"], figures["stage_r_dn"], figures["stage_c_pad"] = output(
         figures["stage_rise"], figures["stage_rise_b"], figures["stage_fall"],
         figures["stage_fall_b"], load, half_load, "big", "pad")
     return figures
+
+
+def loop(wave, vddl):
+    half = vddl / 2
+    return {
+        "loop_tplh": delay(wave, "ret", half, "fall", "inp", half, "rise", 5e-9),
+        "loop_tphl": delay(wave, "ret", half, "rise", "inn", half, "rise", 7e-9),
+    }
 
 
 def return_buffer(wave, vddl, vddh, extra):
@@ -237,8 +237,8 @@ def driver(wave, vddl, vddh):
     }
 
 
-def fit(pre, core_figures, ret, load):
-    values = {**pre, **core_figures, **ret}
+def fit(chain_figures, loop_figures, ret, load):
+    values = {**chain_figures, **loop_figures, **ret}
     values["stage_c_load"] = load
     values["return_c_load"] = 0.0
     missing = [field.name for field in fields(Fit) if field.name not in values]
@@ -256,4 +256,4 @@ def fit(pre, core_figures, ret, load):
 
 __all__ = ["FitError", "WaveformError", "Fit", "fit", "two_loads", "output", "chain_delay",
            "error_pct", "worst_error_pct", "check_covers", "model_parameters",
-           "predriver", "core", "return_buffer", "driver", "delay", "edge_time"]
+           "chain", "loop", "return_buffer", "driver", "delay", "edge_time"]

@@ -119,39 +119,37 @@ def test_chain_delay():
 # Block benches
 # ------------------------------------------------------------------------------
 
-def test_predriver_known():
-    t = grid(14e-9)
-    din = ramps(t, VDDL, [(5e-9, True), (7e-9, False)])
-    ret = ramps(t, VDDL, [(10e-9, False), (12e-9, True)], start=VDDL)
-    inp = ramps(t, VDDL, [(5.15e-9, True), (7.10e-9, False), (10.24e-9, True), (12.20e-9, False)])
-    inn = ramps(t, VDDL, [(5.12e-9, False), (7.13e-9, True), (10.21e-9, False), (12.23e-9, True)],
-                start=VDDL)
-    figures = model_fit.predriver(wave(t, din=din, ret=ret, inp=inp, inn=inn), VDDL)
-    expected = {"pre_tplh": 150e-12, "pre_tphl": 130e-12, "loop_tplh": 240e-12, "loop_tphl": 230e-12}
-    for name, value in expected.items():
-        assert figures[name] == pytest.approx(value, abs=1e-12), name
+def test_loop_known():
+    t = grid(10e-9)
+    ret = ramps(t, VDDL, [(6e-9, False), (8e-9, True)], start=VDDL)
+    inp = ramps(t, VDDL, [(6.24e-9, True), (8.20e-9, False)])
+    inn = ramps(t, VDDL, [(6.21e-9, False), (8.23e-9, True)], start=VDDL)
+    figures = model_fit.loop(wave(t, ret=ret, inp=inp, inn=inn), VDDL)
+    assert figures["loop_tplh"] == pytest.approx(240e-12, abs=1e-12)
+    assert figures["loop_tphl"] == pytest.approx(230e-12, abs=1e-12)
 
 
-def core_wave(up, down, own):
+def chain_wave(up, down, own):
     t = grid(10e-9)
     columns = {
-        "inp_a": ramps(t, VDDL, [(6e-9, True), (8e-9, False)]),
-        "inn_a": ramps(t, VDDL, [(6e-9, False), (8e-9, True)], start=VDDL),
-        "out_a": ramps(t, VDDH, [(6.25e-9, True), (8.05e-9, False)]),
-        "outn_a": ramps(t, VDDH, [(6.05e-9, False), (8.27e-9, True)], start=VDDH),
+        "din_a": ramps(t, VDDL, [(5e-9, True), (7e-9, False)]),
+        "inp_a": ramps(t, VDDL, [(5.15e-9, True), (7.10e-9, False)]),
+        "inn_a": ramps(t, VDDL, [(5.12e-9, False), (7.13e-9, True)], start=VDDL),
+        "out_a": ramps(t, VDDH, [(5.40e-9, True), (7.18e-9, False)]),
+        "outn_a": ramps(t, VDDH, [(5.17e-9, False), (7.40e-9, True)], start=VDDH),
     }
     for name, load in (("pad_a", 1e-12), ("pad_b", 0.5e-12)):
-        columns[name] = rc(t, VDDH, [(6.58e-9, True, up * (load + own)),
-                                     (8.62e-9, False, down * (load + own))])
+        columns[name] = rc(t, VDDH, [(5.73e-9, True, up * (load + own)),
+                                     (7.75e-9, False, down * (load + own))])
     return wave(t, **columns)
 
 
-def test_core_known():
-    figures = model_fit.core(core_wave(120.0, 80.0, 0.2e-12), VDDL, VDDH, 1e-12, 0.5e-12)
-    assert figures["shifter_tplh"] == pytest.approx(250e-12, abs=1e-12)
-    assert figures["shifter_tplh_n"] == pytest.approx(270e-12, abs=1e-12)
-    assert figures["stage_tplh"] == pytest.approx(330e-12, abs=1e-12)
-    assert figures["stage_tphl"] == pytest.approx(350e-12, abs=1e-12)
+def test_chain_known():
+    figures = model_fit.chain(chain_wave(120.0, 80.0, 0.2e-12), VDDL, VDDH, 1e-12, 0.5e-12)
+    expected = {"pre_tplh": 150e-12, "pre_tphl": 130e-12, "shifter_tplh": 250e-12,
+                "shifter_tplh_n": 270e-12, "stage_tplh": 330e-12, "stage_tphl": 350e-12}
+    for name, value in expected.items():
+        assert figures[name] == pytest.approx(value, abs=1e-12), name
     assert figures["stage_r_up"] == pytest.approx(120.0, rel=0.01)
     assert figures["stage_r_dn"] == pytest.approx(80.0, rel=0.01)
     assert figures["stage_c_pad"] == pytest.approx(0.2e-12, rel=0.03)
@@ -189,10 +187,10 @@ def test_driver_known():
     assert figures["ret_tphl"] == pytest.approx(250e-12, abs=1e-12)
 
 
-def test_core_from_file_missing_column():
-    trace = waveform.read(CASES / "model_core_missing.txt")
+def test_chain_from_file_missing_column():
+    trace = waveform.read(CASES / "model_chain_missing.txt")
     with pytest.raises(WaveformError, match="no column 'pad_b'"):
-        model_fit.core(trace, VDDL, VDDH, 1e-12, 0.5e-12)
+        model_fit.chain(trace, VDDL, VDDH, 1e-12, 0.5e-12)
 
 
 def test_garbled_file():
@@ -246,18 +244,18 @@ def test_fit_missing_parameter(tmp_path):
 
 
 def test_fit_rejects_chain_without_delay():
-    pre = {"pre_tplh": 150e-12, "pre_tphl": 130e-12, "loop_tplh": 240e-12, "loop_tphl": 230e-12}
-    core = {"shifter_tplh": 250e-12, "shifter_tplh_n": 250e-12, "stage_tplh": 60e-12,
+    loop = {"loop_tplh": 240e-12, "loop_tphl": 230e-12}
+    chain = {"pre_tplh": 150e-12, "pre_tphl": 130e-12, "shifter_tplh": 250e-12, "shifter_tplh_n": 250e-12, "stage_tplh": 60e-12,
             "stage_tphl": 340e-12, "stage_r_up": 100.0, "stage_r_dn": 80.0, "stage_c_pad": 0.2e-12}
     ret = {"return_tplh": 150e-12, "return_tphl": 250e-12, "return_r_up": 2000.0,
            "return_r_dn": 1000.0, "return_c_out": 30e-15}
     with pytest.raises(FitError, match="stage rise"):
-        model_fit.fit(pre, core, ret, 1e-12)
-    core["stage_tplh"] = 330e-12
-    assert model_fit.fit(pre, core, ret, 1e-12).stage_c_load == 1e-12
-    del core["stage_r_dn"]
+        model_fit.fit(chain, loop, ret, 1e-12)
+    chain["stage_tplh"] = 330e-12
+    assert model_fit.fit(chain, loop, ret, 1e-12).stage_c_load == 1e-12
+    del chain["stage_r_dn"]
     with pytest.raises(FitError, match="gave no stage_r_dn"):
-        model_fit.fit(pre, core, ret, 1e-12)
+        model_fit.fit(chain, loop, ret, 1e-12)
 
 
 def test_bench_needs_environment(monkeypatch):

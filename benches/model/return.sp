@@ -3,7 +3,7 @@
 * ------------------------------------------------------------------------------
 * A deck of the model bench, which fills in the fields in braces with a dollar
 * sign and runs it in its own folder. The pad source replays the full-load pad
-* of the core deck. Each ret carries the predriver's loopback input, as in the
+* of the chain deck. Each ret carries the predriver's loopback input, as in the
 * driver, and ret_b carries the extra capacitor as well.
 
 .include ${header}
