@@ -38,16 +38,11 @@ def patterns():
     return module
 
 
-def stimulus(path):
-    lines = [
-        f"* prbs15_1g0.inc   PRBS15 at 1 Gb/s, {BITS} bits, written by leeward.model_eye",
-        "",
-        ".subckt prbs15_1g0 out vss",
-        "Vpat out vss PWL(",
-    ]
-    lines += [f"+ {time * 1e12:.1f}p {value}" for time, value in patterns().points(prbs(15, BITS), UI)]
-    lines += ["+ )", ".ends prbs15_1g0", ""]
-    Path(path).write_text("\n".join(lines))
+def stimulus(path, vdd):
+    # The source inverter inverts, so the pattern's levels are the complement.
+    levels = {"{vdd}": vdd, "0": 0.0}
+    points = patterns().points(prbs(15, BITS), UI)
+    Path(path).write_text("".join(f"{time:.6e} {levels[value]:g}\n" for time, value in points))
 
 
 def supply(header, name):
@@ -69,11 +64,11 @@ def corner(name, out):
             raise ModelEyeError(f"{path} missing; run the model bench at {name} first")
     folder = Path(out) / name
     folder.mkdir(parents=True, exist_ok=True)
-    stimulus(folder / "prbs15_1g0.inc")
+    stimulus(folder / "prbs15_1g0.txt", supply(header, "vdd"))
     stop = BITS * UI
     deck = folder / "eye_prbs15.sp"
     deck.write_text(Template(DECK.read_text()).substitute(
-        root=ROOT, header=header, card=card, pattern="prbs15_1g0.inc", osdi=OSDI,
+        root=ROOT, header=header, card=card, pattern="prbs15_1g0.txt", osdi=OSDI,
         step=f"{STEP:g}", stop=f"{stop:g}"))
 
     # the kit's models load from the model bench's own .spiceinit

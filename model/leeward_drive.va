@@ -11,7 +11,7 @@
 // 50 % delay as 2 ln2 tau.
 
 `define SLICE(x)        (0.5 * (1.0 + tanh(gain * ((x) - 0.5))))
-`define SLICE_V(v, top) (0.5 * (1.0 + tanh(gain * ((v) - 0.5 * (top)) / 1.0)))
+`define SLICE_V(v, top) (0.5 * (1.0 + tanh(gain * ((v) - 0.5 * (top)))))
 `define TAU(target, node, rise, fall) \
     ((fall) + ((rise) - (fall)) * `SLICE(0.5 + (target) - V(node)))
 `define SECTION(node, target, rise, fall) \
@@ -27,40 +27,40 @@ electrical pre_a, pre_b, loop_a, loop_b, shifter_a, shifter_b, stage_a, stage_b,
 // ------------------------------------------------------------------------------
 // Parameters
 // ------------------------------------------------------------------------------
-// Names follow the block benches of the model bench. Defaults are its fit at
-// tt. Delays are 50 % to 50 %, edges 20 % to 80 %.
+// Names follow the block benches of the model bench, and the defaults are its
+// fit at tt. Delays run from 50 % to 50 %.
 
 // predriver, din and ret to the shifter input that rises
-parameter real pre_tplh       = 160e-12 from (0:inf);
-parameter real pre_tphl       = 140e-12 from (0:inf);
-parameter real loop_tplh      = 200e-12 from (0:inf);
-parameter real loop_tphl      = 200e-12 from (0:inf);
+parameter real pre_tplh       = 155e-12  from (0:inf);
+parameter real pre_tphl       = 137e-12  from (0:inf);
+parameter real loop_tplh      = 243e-12  from (0:inf);
+parameter real loop_tphl      = 229e-12  from (0:inf);
 
 // level shifter, rising out (pad rise) and rising out_n (pad fall)
-parameter real shifter_tplh   = 250e-12 from (0:inf);
-parameter real shifter_tplh_n = 250e-12 from (0:inf);
+parameter real shifter_tplh   = 247e-12  from (0:inf);
+parameter real shifter_tplh_n = 250e-12  from (0:inf);
 
 // output stage, rising shifter output to pad at the bench load
-parameter real stage_tplh     = 330e-12 from (0:inf);
-parameter real stage_tphl     = 345e-12 from (0:inf);
-parameter real stage_r_up     = 100     from (0:inf);
-parameter real stage_r_dn     = 95      from (0:inf);
-parameter real stage_c_pad    = 50e-15  from [0:inf);
-parameter real stage_c_load   = 1e-12   from (0:inf);
+parameter real stage_tplh     = 327e-12  from (0:inf);
+parameter real stage_tphl     = 345e-12  from (0:inf);
+parameter real stage_r_up     = 87.1     from (0:inf);
+parameter real stage_r_dn     = 80.4     from (0:inf);
+parameter real stage_c_pad    = 203e-15  from [0:inf);
+parameter real stage_c_load   = 1e-12    from (0:inf);
 
 // return buffer, pad to ret at the bench load
-parameter real return_tplh    = 150e-12 from (0:inf);
-parameter real return_tphl    = 260e-12 from (0:inf);
-parameter real return_r_up    = 3e3     from (0:inf);
-parameter real return_r_dn    = 1.5e3   from (0:inf);
-parameter real return_c_out   = 5e-15   from [0:inf);
-parameter real return_c_load  = 0       from [0:inf);
+parameter real return_tplh    = 140e-12  from (0:inf);
+parameter real return_tphl    = 257e-12  from (0:inf);
+parameter real return_r_up    = 1308     from (0:inf);
+parameter real return_r_dn    = 614      from (0:inf);
+parameter real return_c_out   = 32.8e-15 from [0:inf);
+parameter real return_c_load  = 0        from [0:inf);
 
-// tanh stage gain, per unit of level and per volt
-parameter real gain           = 40      from (0:inf);
+// tanh stage gain, per unit of level or per volt
+parameter real gain           = 40       from (0:inf);
 
 // scale of the internal sections, current per unit of level and time
-parameter real unit           = 1e-12   from (0:inf);
+parameter real unit           = 1e-12    from (0:inf);
 
 real ln2;
 real pre_rise, pre_fall, loop_rise, loop_fall;

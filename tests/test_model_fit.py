@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from leeward import model_bench, model_fit, waveform
+from leeward import model_bench, model_eye, model_fit, waveform
 from leeward.model_fit import LN2, LN4, FitError
 from leeward.waveform import Waveform, WaveformError
 
@@ -267,3 +267,20 @@ def test_bench_needs_environment(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER")
     with pytest.raises(model_bench.RunError, match="SIGNOFF_HEADER"):
         model_bench.environment()
+
+
+# ------------------------------------------------------------------------------
+# PRBS15 eye summary
+# ------------------------------------------------------------------------------
+
+def test_eye_summary(tmp_path):
+    (tmp_path / "tt.txt").write_text("width_ui = 0.981000\nheight_pct = 99.100000\n")
+    (tmp_path / "ss_hot.txt").write_text("width_ui = 0.950000\nheight_pct = 97.000000\n")
+    text = model_eye.summary(tmp_path, ["tt", "ss_hot"])
+    assert text.splitlines()[1:] == ["tt             0.9810       99.10",
+                                     "ss_hot         0.9500       97.00"]
+    (tmp_path / "ff_hot.txt").write_text("width_ui = 0.990000\n")
+    with pytest.raises(model_eye.ModelEyeError, match="need"):
+        model_eye.summary(tmp_path, ["tt", "ff_hot"])
+    with pytest.raises(model_eye.ModelEyeError, match="missing"):
+        model_eye.summary(tmp_path, ["fs_hot"])

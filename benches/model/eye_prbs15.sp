@@ -6,7 +6,6 @@
 
 .include ${header}
 .include ${card}
-.include ${pattern}
 .include ${root}/benches/source.inc
 
 .subckt leeward_drive din test_en pad ret vddl vddh vss
@@ -17,8 +16,12 @@ Ndrive din test_en pad ret vddl vddh vss leeward_fit
 Vddl vddl 0 {vdd}
 Vddh vddh 0 {vddh}
 
-* PRBS15 from the source inverter
-Xpat stim 0 prbs15_1g0
+* PRBS15 from the source inverter. A PWL source of this length is slow, because
+* ngspice searches its points from the start at every step, so the pattern is
+* read from a file.
+Apat %v([stim]) prbs15
+.model prbs15 filesource (file="${pattern}" amploffset=[0] amplscale=[1]
++ timeoffset=0 timescale=1 timerelative=false amplstep=false)
 Xsrc stim din vddl 0 data_source
 Vten test_en 0 0
 
