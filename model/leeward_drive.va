@@ -27,8 +27,9 @@ electrical pre_a, pre_b, loop_a, loop_b, shifter_a, shifter_b, stage_a, stage_b,
 // ------------------------------------------------------------------------------
 // Parameters
 // ------------------------------------------------------------------------------
-// Names follow the block benches of the model bench, and the defaults are its
-// fit at tt. Delays run from 50 % to 50 %.
+// Names follow the block benches of the model bench. The defaults are its fit
+// at tt (signoff sim of the model bench on commit 39c83aa), for use without a
+// card. Delays run from 50 % to 50 %.
 
 // predriver, din and ret to the shifter input that rises
 parameter real pre_tplh       = 155e-12  from (0:inf);
@@ -38,11 +39,11 @@ parameter real loop_tphl      = 229e-12  from (0:inf);
 
 // level shifter, rising out (pad rise) and rising out_n (pad fall)
 parameter real shifter_tplh   = 247e-12  from (0:inf);
-parameter real shifter_tplh_n = 250e-12  from (0:inf);
+parameter real shifter_tplh_n = 251e-12  from (0:inf);
 
 // output stage, rising shifter output to pad at the bench load
 parameter real stage_tplh     = 327e-12  from (0:inf);
-parameter real stage_tphl     = 345e-12  from (0:inf);
+parameter real stage_tphl     = 346e-12  from (0:inf);
 parameter real stage_r_up     = 87.1     from (0:inf);
 parameter real stage_r_dn     = 80.4     from (0:inf);
 parameter real stage_c_pad    = 203e-15  from [0:inf);
@@ -51,9 +52,9 @@ parameter real stage_c_load   = 1e-12    from (0:inf);
 // return buffer, pad to ret at the bench load
 parameter real return_tplh    = 140e-12  from (0:inf);
 parameter real return_tphl    = 257e-12  from (0:inf);
-parameter real return_r_up    = 1308     from (0:inf);
-parameter real return_r_dn    = 614      from (0:inf);
-parameter real return_c_out   = 32.8e-15 from [0:inf);
+parameter real return_r_up    = 1310     from (0:inf);
+parameter real return_r_dn    = 615      from (0:inf);
+parameter real return_c_out   = 32.7e-15 from [0:inf);
 parameter real return_c_load  = 0        from [0:inf);
 
 // tanh stage gain, per unit of level or per volt
