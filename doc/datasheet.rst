@@ -17,16 +17,16 @@ buffer close an inverting ring, which clocks the test controller
 ``leeward_test``, and the controller counts the ring over a window of tester
 cycles.
 
-The data path has four transistor blocks, shown below. The predriver
-(sg13_lv, VDDL) selects din or the loopback through NAND gates and gives a
-complementary pair through a phase splitter. The level shifter (sg13_hv,
-VDDH) is cross-coupled, with a current-limiting pMOS in series with each
-cross-coupled pMOS, and a small keeper holds its state when VDDL is absent.
-The output stage is a split-gate sg13_hv driver: the final pMOS and NMOS have
-gate chains of their own, fed from the two shifter outputs, so each pad edge
-is started by a rising shifter output and both edges carry the same shifter
-delay. The output stage is break-before-make by timing. The return buffer is a
-thick-gate inverter on VDDL followed by a core inverter.
+The data path has four transistor blocks, shown below. The predriver (sg13_lv,
+VDDL) selects din or the loopback through NAND gates and gives a complementary
+pair through a phase splitter. The level shifter (sg13_hv, VDDH) is
+cross-coupled, with a current-limiting pMOS in series with each cross-coupled pMOS,
+and a pair of small keepers holds its state when VDDL is absent. The output
+stage is a split-gate sg13_hv driver: the final pMOS and NMOS have gate chains
+of their own, fed from the two shifter outputs, so each pad edge is started by
+a rising shifter output and both edges carry the same shifter delay. The
+output stage is break-before-make by timing. The return buffer is a thick-gate
+inverter on VDDL followed by a core inverter.
 
 ::
 
@@ -81,7 +81,7 @@ The figures hold for the din source above. With a 1 um and 2 um inverter
 instead, the nominal \|tpLH - tpHL\| grew from 11.8 to 18.5 ps and the delay
 from 1100 to 1143 ps (dcd bench at sf_cold, ss_hot, fs_hot and ff_hot and
 their supply and temperature ends, with the source changed, commit 83ba3d6,
-before the keeper). A weaker source is not covered.
+before the keepers). A weaker source is not covered.
 
 3.1 Device voltages
 -------------------
@@ -139,7 +139,8 @@ In the Source column, *extracted core* means the level shifter and output
 stage extracted from their layout (capacitance only) with the predriver and
 return buffer as schematics with estimated wire loads, *extracted cell* one
 drawn cell alone, *model against extracted core* the Verilog-A model of
-section 6 compared with the extracted core at the same corner, *RTL* the
+section 6 compared with the extracted core at the same corner, *model fitted
+to extracted core* the model's own figure with its card fitted there, *RTL* the
 controller in Icarus and *routed logic* the controller after the OpenROAD
 flow. The sign-off tool itself labels the driver's rows as schematic,
 because two blocks stay schematic.
@@ -258,6 +259,82 @@ installed, and the kit's DRC deck is not run on it.
 6 Behavioural model
 ===================
 
+6.1 Equations
+-------------
+
+``model/leeward_drive.va`` is a Verilog-A model of the driver with the ports
+of the top cell, compiled by ``make model`` with OpenVAF into
+``build/model/leeward_drive.osdi``. Each block is two RC sections between
+tanh stages, on internal nodes that carry a level from 0 to 1. A section fed
+by a step crosses 0.5 after ln 2 times its time constant, so a block of two
+sections with time constant tpd / (2 ln 2) has the delay tpd of its bench.
+The time constant switches between the rising and falling value with the
+direction of the section's target. The pad is driven by a pull-up of
+stage_r_up and a pull-down of stage_r_dn, switched by the output stage's
+last level, into stage_c_pad and the load. ret is driven in the same way on
+VDDL. The gate chain of each output block takes what the output RC leaves of
+its bench delay. test_en selects the data or the loopback section, as in the
+predriver. The model holds no supply current, mismatch, leakage or state
+without VDDL.
+
+6.2 Fit
+-------
+
+The model bench ``model`` runs the transistors of the driver at one corner
+and fits the model to them. Its block benches are listed below. The
+transistors are those of the sign-off netlist, so the level shifter and the
+output stage are the extracted core.
+
+=========  ==========================================================  ===========================================
+Deck       Circuit                                                     Parameters
+=========  ==========================================================  ===========================================
+chain      predriver, shifter, output stage and return buffer in       pre_tplh, pre_tphl, shifter_tplh,
+           series, two copies with 1 pF and 0.5 pF on pad               shifter_tplh_n, stage_tplh, stage_tphl,
+                                                                       stage_r_up, stage_r_dn, stage_c_pad
+loop       predriver in test mode with ret driven by the din source,    loop_tplh, loop_tphl
+           into the shifter and output stage
+return     return buffer driven by the chain's pad waveform, with      return_tplh, return_tphl, return_r_up,
+           and without 20 fF more on ret                               return_r_dn, return_c_out
+=========  ==========================================================  ===========================================
+
+Each output resistance and its own capacitance come from the 20-80 % edge at
+the two loads, since that edge is ln 4 times the RC. The bench writes the
+fitted card ``leeward_fit.spice`` into its run folder, runs the model and the
+transistors on the stimulus of the edges bench, and prints the larger of the
+rising and falling delay errors (row model_agreement) and the model's own
+delay (row model_delay). The defaults in the model file are the fit at tt.
+
+6.3 Use
+-------
+
+In ngspice, the compiled model is loaded in the control section and the card
+of a corner is included. An instance is written as below.
+
+::
+
+    .include leeward_fit.spice
+    Ndrive din test_en pad ret vddl vddh vss leeward_fit
+
+    .control
+    pre_osdi build/model/leeward_drive.osdi
+    .endc
+
+The model is fitted at one load of 1 pF and at 1 Gb/s, and holds for NRZ data
+at that rate and load at the corner of its card.
+
+6.4 PRBS15 eye
+--------------
+
+``make eye-prbs15`` runs the model bench at each corner's nominal point and
+then the fitted model alone on PRBS15 at 1 Gb/s into 1 pF, from the din source
+of section 3, and measures the pad eye from 20 ns on. The width is the
+unit interval less the spread of the pad's crossings of half VDDH, and the
+height the gap between the lowest high bit and the highest low bit at the eye
+centre, as a fraction of VDDH. The figures of
+EYE_RUN are given below.
+
+EYE_TABLE
+
 7 Layout
 ========
 
@@ -269,14 +346,14 @@ sizes and the project's own rule figures are given below.
 =============  ================  ======================  ==========================
 Cell           Size              Farthest N+ from a tie  Wide-metal spacing errors
 =============  ================  ======================  ==========================
-level_shifter  24.12 x 14.81 um  4.9 um                  0
+level_shifter  25.82 x 14.81 um  4.9 um                  0
 output_stage   43.92 x 26.44 um  5.2 um                  0
 =============  ================  ======================  ==========================
 
-The shifter is mirror-symmetric about its centre line, apart from the keeper
-on that line. The final devices are split into segments of four (pMOS) and two
-(NMOS) fingers between tie strips, with a guard ring round each, and wide
-Metal3 and Metal4 plates carry VDDH, VSS and the pad.
+The shifter is mirror-symmetric about its centre line, the keepers included.
+The final devices are split into segments of four (pMOS) and two (NMOS)
+fingers between tie strips, with a guard ring round each, and wide Metal3 and
+Metal4 plates carry VDDH, VSS and the pad.
 
 .. image:: level_shifter.png
 .. image:: output_stage.png

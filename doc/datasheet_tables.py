@@ -40,6 +40,8 @@ def load_values(path):
 
 def source(figure):
     bench = figure.split(".")[0]
+    if figure == "model.tpd_ps":
+        return "model fitted to extracted core"
     if bench == "model":
         return "model against extracted core"
     if bench == "logic":

@@ -250,3 +250,42 @@ the delay at ss_hot, 85 C, 3.0 V is 1101 ps (``signoff sim`` of the dcd and
 edges benches on the extracted core). The bench now ramps VDDH over 10 us and
 its row runs 10 mismatch seeds at every corner. Some seeds leave the pad at
 VDDH, none draws more than 0.1 nA.
+
+17. Logic bench traps
+---------------------
+
+* ``$isunknown`` of a concatenation of nets returned 1 under Icarus 13 with
+  every bit at 0, so the first reset test flagged known outputs. The benches
+  test ``(^v) === 1'bx`` instead.
+* The iverilog and vvp in /usr/bin are an older Icarus than the one on PATH.
+  The bench takes both from PATH and fails when either is missing.
+* vvp was started in the bench folder with the image's path relative to the
+  project, and found no image. The path is now absolute.
+
+18. Controller flow
+-------------------
+
+* With pins placed on all four edges, detailed routing of the controller
+  ended with one violation that the router's iterations did not clear. Pins
+  on the top and bottom edges only gave 0 violations (commit a9e73d8).
+* With the repair left to the final timing, the ring reset release into the
+  divider's first flip-flop had a recovery slack of -0.28 ns at the slow
+  corner. The flow now repairs the slow and fast corners together, which
+  gives +0.145 ns.
+* The flow takes the clock period that synthesis gives ABC from the first
+  clock of the constraints, so ring_clk is created first.
+
+19. Model bench
+---------------
+
+* The first model bench drove the level shifter and output stage from ideal
+  ramps in a deck of their own, so the shifter did not see the predriver's
+  edges that it sees in the driver, and the block delays did not describe the
+  driver's own chain. The figures of that run were not kept. The blocks now
+  run as one chain deck, each driven by the one before it (commit 711700a).
+* A PWL source of the 32,799-bit PRBS15 pattern was slow, because ngspice
+  searches its points from the start at every time step. The eye deck reads
+  the pattern from a file source.
+* Merging the model into the main line dropped the ``[[fault]]`` header of
+  the predriver fault, and ``signoff sim`` stopped with a configuration error
+  (a value written twice) before any bench ran.

@@ -9,7 +9,8 @@ counts.
 
 Four transistor blocks form the data path. The predriver (sg13_lv, VDDL) selects din or the loopback through NAND
 gates and gives a complementary pair through a phase splitter. The level shifter (sg13_hv, VDDH) is cross-coupled,
-with a current-limiting pMOS in series with each cross-coupled pMOS. The output stage is a split-gate sg13_hv driver:
+with a current-limiting pMOS in series with each cross-coupled pMOS, and a pair of small keepers that holds its state
+when VDDL is absent. The output stage is a split-gate sg13_hv driver:
 the final pMOS and NMOS have gate chains of their own, fed from the two shifter outputs, so that each pad edge is
 started by a rising shifter output and both edges carry the same shifter delay. The return buffer is a thick-gate
 inverter on VDDL followed by a core inverter.
@@ -39,12 +40,12 @@ ngspice through d_cosim with Icarus.
 
 The level shifter and the output stage form the core, drawn by `layout/level_shifter.py` and `layout/output_stage.py`
 from the kit's PCells. The shifter is mirror-symmetric about its centre line with both halves' devices in the same
-orientation. The final devices are split into segments of four (pMOS) and two (NMOS) fingers between tie strips, with
+orientation, the keepers included. The final devices are split into segments of four (pMOS) and two (NMOS) fingers between tie strips, with
 a guard ring round each, and wide Metal3 and Metal4 plates carry VDDH, VSS and the pad.
 
 | Cell          | Size            | Farthest N+ from a tie | Wide-metal spacing errors |
 |---------------|-----------------|------------------------|---------------------------|
-| level_shifter | 22.52 x 14.81 um| 4.9 um                 | 0                         |
+| level_shifter | 25.82 x 14.81 um| 4.9 um                 | 0                         |
 | output_stage  | 43.92 x 26.44 um| 5.2 um                 | 0                         |
 
 ![level shifter](doc/level_shifter.png) ![output stage](doc/output_stage.png)
@@ -69,8 +70,11 @@ The driver is specified over VDDL 1.08 to 1.32 V, VDDH 3.0 to 3.6 V and -20 to 8
 by an sg13_lv inverter of 4 um NMOS and 8 um pMOS through 50 ohm, and the figures hold for that drive. The duty-cycle
 distortion depends on the edge at din: with a 1 um and 2 um inverter instead, the nominal |tpLH - tpHL| grew from
 11.8 to 18.5 ps and the delay from 1100 to 1143 ps (dcd bench at sf_cold, ss_hot, fs_hot and ff_hot and their
-supply and temperature ends, run by hand with the source changed, commit 83ba3d6). A weaker driver is not covered. VDDH must not be applied while VDDL is off, because the shifter's pull-downs are then off and the
-state of its latch, and so of the final devices, is not defined. Supply sequencing has no bench yet.
+supply and temperature ends, run by hand with the source changed, commit 83ba3d6). A weaker driver is not covered.
+
+VDDL should come up with or before VDDH. Without VDDL the keepers hold the shifter in one of its two full-rail states,
+so exactly one final device is on, no current flows from VDDH to ground and the pad rests at 0 V or at VDDH. The
+`sequence` bench holds this to the 2 uA static limit at every corner with mismatch (section 4).
 
 The SG13G2 Process Specification (sections 2.4 and 2.5) rates sg13_hv devices for 3.3 V of VGS at gate lengths of at
 least 0.6 um (NMOS) and 0.5 um (pMOS). The level shifter and the output stage use the minimum lengths (0.45 and
