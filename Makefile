@@ -5,7 +5,7 @@
 PYTHON ?= python3
 CONFIG := signoff/leeward.toml
 CORE   := signoff/core.toml
-BENCHES_TT := edges dcd eye eye_fast ring function
+BENCHES_TT := edges dcd eye eye_fast ring function sequence model
 
 .PHONY: all build test check tt signoff crossings flow datasheet clean
 
@@ -29,7 +29,7 @@ build: sizing rtl layout model
 test: build
 	$(PYTHON) -m pytest -q tests
 
-# whole circuit at the typical corner, schematic, every bench
+# whole circuit at the typical corner, every bench of the driver
 tt: build
 	@for bench in $(BENCHES_TT); do signoff sim $(CONFIG) $$bench --corner tt --samples 0 || exit 1; done
 

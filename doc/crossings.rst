@@ -53,7 +53,7 @@ already run (ss_hot, sf_cold and fs_hot at wcs, ff_hot at bcs).
 ----------
 
 Every row holds at every crossing. The figures below are from ``make
-crossings`` on commit 3475890, 2026-12-25.
+crossings`` on commit 1f13ba9, 2026-12-25, with the level shifter's keepers.
 
 .. list-table::
    :header-rows: 1
@@ -64,9 +64,9 @@ crossings`` on commit 3475890, 2026-12-25.
      - ff_cold
      - Limit
    * - propagation delay
-     - 779 ps
-     - 854 ps
-     - 588 ps
+     - 783 ps
+     - 857 ps
+     - 592 ps
      - 1200 ps
    * - rise, fall
      - 147, 143 ps
@@ -84,14 +84,14 @@ crossings`` on commit 3475890, 2026-12-25.
      - 27
      - at least 8
    * - ring period error
-     - 0.85%
-     - 0.73%
-     - 0.71%
+     - 0.86%
+     - 0.74%
+     - 0.69%
      - 10%
    * - shifter tpLH, extracted
-     - 261 ps
-     - 294 ps
-     - 191 ps
+     - 264 ps
+     - 295 ps
+     - 193 ps
      - 420 ps
    * - stage rise, extracted
      - 145 ps
@@ -102,7 +102,7 @@ crossings`` on commit 3475890, 2026-12-25.
 3. Fastest ring
 ---------------
 
-The fastest ring is at ff_cold with VDDH = 3.6 V: a period of 1490 ps, with
-ret high for 793 ps and low for 697 ps. The test logic is to be closed with
-its ring clock at 0.8 ns, the shorter of 0.8 ns and this period, and its
-shortest phase (697 ps) is longer than half of 0.8 ns.
+The fastest ring is at ff_cold with VDDH = 3.6 V: a period of 1495 ps, with
+ret high for 797 ps and low for 699 ps. The test logic is closed with its
+ring clock at 0.8 ns, the shorter of 0.8 ns and this period, with this ring's
+duty cycle, and its shortest phase (699 ps) is longer than half of 0.8 ns.

@@ -91,12 +91,12 @@ for 3.3 V of VGS at gate lengths of at least 0.6 um (NMOS) and 0.5 um (pMOS).
 The level shifter and the output stage use the minimum lengths (0.45 and
 0.40 um) with VDDH across them, because at the rated lengths the delay reached
 1704 ps at ss, 1.08 V, 3.0 V, 85 C against the 1200 ps limit. The VDDH range
-itself reaches 3.6 V, above that rating. Over the corners the sg13_hv nodes
-swing up to 0.27 V above VDDH and 0.48 V below ground (the shifter outputs,
-coupled through the pull-downs' gate-drain capacitance), and the largest
-voltage across an sg13_hv device is 4.08 V at fs_hot, -20 C, VDDH 3.6 V (dcd
-bench, CI run on commit 7380842). This is listed as unmet in the pending list
-of the project.
+itself reaches 3.6 V, above that rating. Over the corners and mismatch seeds
+the sg13_hv nodes swing up to 0.26 V above VDDH and 0.45 V below ground (the
+shifter outputs, coupled through the pull-downs' gate-drain capacitance), and
+the largest voltage across an sg13_hv device is 4.05 V at fs_hot, -20 C, VDDH
+3.6 V (dcd bench, signoff run of 2026-12-25 on commit 3950704). This is
+listed as unmet in the pending list of the project.
 
 3.2 Power-up and power-down
 ---------------------------
@@ -120,7 +120,9 @@ every corner with 10 mismatch seeds. Before the keepers were added, VDDH drew
 ============================
 
 The tables below were written by ``doc/datasheet_tables.py`` from
-``signoff run`` of both configurations, named in the tables' header. Each
+``signoff run`` of both configurations on 2026-12-25, of the driver on commit
+3950704 and of the core alone on commit 1f13ba9, whose circuits and layout are
+the same. Both gave SIGNOFF PASS. Each
 column is the worst value at that corner over both ends of temperature and
 VDDH and, where the row has mismatch, over 10 fixed seeds. The corners are
 given below.
@@ -198,15 +200,15 @@ done                out        1         result valid
 
 The ring period at the corners, from the ring bench at each end of
 temperature, is about 2.1 ns at tt, 3.2 ns at its slowest (ss_hot, 85 C) and
-1.49 ns at its fastest (ff at 1.32 V, 3.6 V, -20 C, a crossing of the ranges),
-so a 255-cycle window of a 1 MHz tester holds up to about 21,400 counts.
+1.50 ns at its fastest (ff at 1.32 V, 3.6 V, -20 C, a crossing of the ranges),
+so a 255-cycle window of a 1 MHz tester holds up to about 21,300 counts.
 
 5.2 Verification of the controller
 ----------------------------------
 
 The logic bench ``benches/logic/logic_tb.sv`` runs the controller in Icarus
-against a behavioural ring at the ring bench's typical (2109.1 ps), slowest
-(3201.7 ps) and fastest (1490.1 ps) periods and duty cycles, and at the
+against a behavioural ring at the ring bench's typical (2113.0 ps), slowest
+(3202.5 ps) and fastest (1495.3 ps) periods and duty cycles, and at the
 0.8 ns clock of the timing closure. Every measurement must give done exactly
 on time, a count within 1 of the ring edges in the window divided by 8, the
 right pass and no unknown output. The reset test ``benches/logic/reset_tb.sv``
@@ -285,17 +287,17 @@ and fits the model to them. Its block benches are listed below. The
 transistors are those of the sign-off netlist, so the level shifter and the
 output stage are the extracted core.
 
-=========  ==========================================================  ===========================================
+=========  ==========================================================  ========================================
 Deck       Circuit                                                     Parameters
-=========  ==========================================================  ===========================================
+=========  ==========================================================  ========================================
 chain      predriver, shifter, output stage and return buffer in       pre_tplh, pre_tphl, shifter_tplh,
-           series, two copies with 1 pF and 0.5 pF on pad               shifter_tplh_n, stage_tplh, stage_tphl,
+           series, two copies with 1 pF and 0.5 pF on pad              shifter_tplh_n, stage_tplh, stage_tphl,
                                                                        stage_r_up, stage_r_dn, stage_c_pad
-loop       predriver in test mode with ret driven by the din source,    loop_tplh, loop_tphl
+loop       predriver in test mode with ret driven by the din source,   loop_tplh, loop_tphl
            into the shifter and output stage
 return     return buffer driven by the chain's pad waveform, with      return_tplh, return_tphl, return_r_up,
            and without 20 fF more on ret                               return_r_dn, return_c_out
-=========  ==========================================================  ===========================================
+=========  ==========================================================  ========================================
 
 Each output resistance and its own capacitance come from the 20-80 % edge at
 the two loads, since that edge is ln 4 times the RC. The bench writes the

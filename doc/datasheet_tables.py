@@ -97,6 +97,28 @@ def table(rows, values, title):
     return lines
 
 
+def controller_table(rows, values, title):
+    header = ["Row", "Limit", "Unit", "Value", "Source"]
+    body = []
+    for row in rows:
+        found = values.get(row["name"], [])
+        value = number(found[0][1]) if len(found) == 1 else "not measured"
+        body.append([row["name"], limit(row), row.get("unit", ""), value, source(row["figure"])])
+    widths = [max(len(line[index]) for line in [header] + body) for index in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [f".. table:: {title}", "", "   " + rule]
+    lines.append("   " + "  ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip())
+    lines.append("   " + rule)
+    for line in body:
+        lines.append("   " + "  ".join(text.ljust(width) for text, width in zip(line, widths)).rstrip())
+    lines.append("   " + rule)
+    return lines
+
+
+def no_corner(row):
+    return row["figure"].split(".")[0] in ("logic", "flow")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="write the datasheet's characteristics tables")
     parser.add_argument("--run", required=True, help="names the sign-off run that wrote the values")
@@ -114,8 +136,11 @@ def main(argv=None):
         ".. Do not edit by hand; rerun the script after a sign-off run.",
         "",
     ]
-    lines += table([row for row in leeward if row["name"] in locked], leeward_values,
-                   "Specification rows, worst of each corner")
+    lines += table([row for row in leeward if row["name"] in locked and not no_corner(row)],
+                   leeward_values, "Specification rows of the driver, worst of each corner")
+    lines += [""]
+    lines += controller_table([row for row in leeward if row["name"] in locked and no_corner(row)],
+                              leeward_values, "Specification rows of the controller")
     lines += [""]
     lines += table([row for row in leeward if row["name"] not in locked], leeward_values,
                    "Own rows of the driver, worst of each corner")

@@ -7,11 +7,11 @@ current_design leeward_test
 # ------------------------------------------------------------------------------
 # Ring clock
 # ------------------------------------------------------------------------------
-# 0.8 ns is shorter than the fastest ring (1490.1 ps at ff, 1.32 V, 3.6 V and
-# -20 C), and it keeps that ring's duty cycle (793.28 ps high, 696.81 ps low),
+# 0.8 ns is shorter than the fastest ring (1495.3 ps at ff, 1.32 V, 3.6 V and
+# -20 C), and it keeps that ring's duty cycle (796.61 ps high, 698.71 ps low),
 # so the low phase is the short one.
 
-set ring_high [expr {0.8 * 793.28 / 1490.1}]
+set ring_high [expr {0.8 * 796.61 / 1495.3}]
 
 create_clock -name ring_clk -period 0.8 -waveform [list 0 $ring_high] [get_ports ring_clk]
 

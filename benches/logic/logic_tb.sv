@@ -24,20 +24,20 @@ module logic_tb;
     // --samples 0 with the options below. Icarus rounds each phase to 1 ps.
     //
     //   ring      options                          commit   period_ps  high_ps  low_ps
-    //   typical   --corner tt --at temp=25         0a88e58  2109.1     1125.4   983.76
-    //   slowest   --corner ss_hot --at temp=85     0a88e58  3201.7     1709.8   1491.8
-    //   fastest   --corner ff_hot --at temp=-20    3475890  1490.1     793.28   696.81
+    //   typical   --corner tt --at temp=25         3950704  2113.0     1128.3   984.75
+    //   slowest   --corner ss_hot --at temp=85     3950704  3202.5     1711.3   1491.2
+    //   fastest   --corner ff_hot --at temp=-20    3950704  1495.3     796.61   698.71
     //
-    // ss_hot at -20 C gave 2894.8 ps, so the slowest ring is the hot one. The
+    // ss_hot at -20 C gave 2891.5 ps, so the slowest ring is the hot one. The
     // fastest is the ff crossing at 1.32 V and 3.6 V. The closure clock is the
     // flow's 0.8 ns ring clock.
 
-    localparam real TT_HIGH      = 1.1254;
-    localparam real TT_LOW       = 0.98376;
-    localparam real SLOW_HIGH    = 1.7098;
-    localparam real SLOW_LOW     = 1.4918;
-    localparam real FAST_HIGH    = 0.79328;
-    localparam real FAST_LOW     = 0.69681;
+    localparam real TT_HIGH      = 1.1283;
+    localparam real TT_LOW       = 0.98475;
+    localparam real SLOW_HIGH    = 1.7113;
+    localparam real SLOW_LOW     = 1.4912;
+    localparam real FAST_HIGH    = 0.79661;
+    localparam real FAST_LOW     = 0.69871;
     localparam real CLOSURE_HIGH = 0.3;
     localparam real CLOSURE_LOW  = 0.5;
 

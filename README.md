@@ -29,8 +29,8 @@ The output stage is break-before-make by timing. A pad edge is started by the ri
 final device that must let go is turned off from the falling output, which comes first. Every device that turns a
 final device off is at full strength, and the first NMOS of the NMOS chain is small, so on a falling pad the final
 NMOS turns on only after the final pMOS gate is within 0.5 V of VDDH. The shortest time with both final gates under
-0.5 V of drive is 57 ps over every corner, supply and temperature end and mismatch seed, and VDDH gives 1.0 to 1.4 pC
-per pad fall (CI run of section 4).
+0.5 V of drive is 54 ps over every corner, supply and temperature end and mismatch seed, and VDDH gives 1.0 to 1.4 pC
+per pad fall (run of section 4).
 
 The self-loading loop in `sizing/` gives the first cut of the gate chains from gm/ID and fT tables swept from the
 kit. The widths drawn were then set with the edges and dcd benches for break-before-make and equal edges, and each
@@ -80,88 +80,85 @@ The SG13G2 Process Specification (sections 2.4 and 2.5) rates sg13_hv devices fo
 least 0.6 um (NMOS) and 0.5 um (pMOS). The level shifter and the output stage use the minimum lengths (0.45 and
 0.40 um) with VDDH across them, because at the rated lengths the delay reached 1704 ps at ss, 1.08 V, 3.0 V, 85 C
 against the 1200 ps limit. The VDDH range itself reaches 3.6 V, above that rating. Over the corners the sg13_hv
-nodes swing up to 0.27 V above VDDH and 0.48 V below ground (the shifter outputs, coupled through the pull-downs'
-gate-drain capacitance), and the largest voltage across an sg13_hv device is 4.08 V at fs_hot, -20 C, VDDH 3.6 V
-(dcd bench, CI run below).
+nodes swing up to 0.26 V above VDDH and 0.45 V below ground (the shifter outputs, coupled through the pull-downs'
+gate-drain capacitance), and the largest voltage across an sg13_hv device is 4.05 V at fs_hot, -20 C, VDDH 3.6 V
+(dcd bench, run of section 4). This stays listed as unmet.
 
 ## 4 Results
 
-The figures below come from `signoff run signoff/leeward.toml` in the run of `.ci/run` on a clean clone of commit
-7380842 on 2026-12-25 (SIGNOFF OPEN, 13 min 48 s on 8 cores), with
-the level shifter and the output stage extracted from their layout and the predriver and return buffer as
-schematics with estimated wire loads. signoff's own table labels these rows as schematic, because two blocks stay
-schematic. Every edge, delay and duty-cycle figure is the worst of both ends of temperature and VDDH at each corner,
-and the duty-cycle, skew and dead-time figures are the worst of 10 fixed-seed mismatch samples at each of those 20
-points. The tt column is the typical corner at 25 C and 3.3 V, from `make tt` on a fresh clone of commit 049694d,
-whose circuits and layout are those of the CI run, except for the ring rows, which run only at -20 and 85 C.
+The figures below come from `signoff run signoff/leeward.toml` on commit 3950704 on 2026-12-25 (SIGNOFF PASS,
+16 min 27 s on 8 cores), with the level shifter and the output stage extracted from their layout and the predriver
+and return buffer as schematics with estimated wire loads. Every edge, delay and duty-cycle figure is the worst of both
+ends of temperature and VDDH at each of the five corners, and the duty-cycle, skew and dead-time figures are the worst
+of 10 fixed-seed mismatch samples at each of those 20 points. The datasheet, `doc/datasheet.rst`, gives every row at
+every corner.
 
 | Row                                  | Limit            | tt    | Worst  | Worst point                 |
 |--------------------------------------|------------------|-------|--------|-----------------------------|
-| pad 20-80% rise into 1 pF            | at most 300 ps   | 145   | 214    | ss_hot, 85 C, 3.0 V         |
-| pad 80-20% fall into 1 pF            | at most 300 ps   | 134   | 182    | ss_hot, 85 C, 3.0 V         |
-| propagation delay                    | at most 1200 ps  | 732   | 1102   | ss_hot, 85 C, 3.0 V         |
-| duty-cycle distortion, 1010          | at most 60 ps    |       | 31.8   | sf_cold, 85 C, 3.6 V        |
-| PRBS7 eye width at 1 Gb/s            | at least 0.85 UI | 0.997 | 0.983  | sf_cold                     |
-| PRBS7 eye height at 1 Gb/s           | at least 85%     | 99.95 | 99.37  | ss_hot                      |
-| static current, din low              | at most 2 uA     |       | 0.264  | ff_hot                      |
-| static current, din high             | at most 2 uA     |       | 0.264  | ff_hot                      |
-| power, PRBS7 at 1 Gb/s               | at most 14 mW    | 5.06  |        | tt                          |
-| whole-circuit errors                 | 0                | 0     | 0      | every corner                |
-| ring cycles in 40 ns                 | at least 8       | 18-20 | 12     | ss_hot, 85 C                |
-| ring period against loop delays      | at most 10%      | 0.71-0.82 | 1.01 | sf_cold, -20 C            |
-| eye width at 1.5 Gb/s (stretch)      | at least 0.8 UI  | 0.994 | 0.909  | ss_hot                      |
-| rise at tt (stretch)                 | at most 200 ps   | 145   |        | tt                          |
+| pad 20-80% rise into 1 pF            | at most 300 ps   | 175   | 214    | ss_hot, 85 C, 3.0 V         |
+| pad 80-20% fall into 1 pF            | at most 300 ps   | 160   | 182    | ss_hot, 85 C, 3.0 V         |
+| propagation delay                    | at most 1200 ps  | 853   | 1101   | ss_hot, 85 C, 3.0 V         |
+| duty-cycle distortion, 1010          | at most 60 ps    | 14.2  | 29.4   | sf_cold, 85 C, 3.6 V        |
+| PRBS7 eye width at 1 Gb/s            | at least 0.85 UI | 0.995 | 0.982  | sf_cold                     |
+| PRBS7 eye height at 1 Gb/s           | at least 85%     | 99.95 | 99.38  | ss_hot                      |
+| static current, din low or high      | at most 2 uA     |       | 0.264  | ff_hot                      |
+| power, PRBS7 at 1 Gb/s               | at most 14 mW    | 5.07  |        | tt                          |
+| ring cycles in 40 ns                 | at least 8       | 18    | 12     | ss_hot, 85 C                |
+| ring period against loop delays      | at most 10%      | 0.83  | 1.04   | sf_cold, -20 C              |
+| model delay against the transistors  | at most 15%      | 0.34  | 0.36   | sf_cold                     |
+| VDDH current with VDDL off (own)     | at most 2 uA     | 0.0001| 0.0042 | ff_hot                      |
 
-The project's own rows are below, from the same run.
+The tt column is the worst at tt over the points that the row runs there. The controller's logic bench and reset test
+gave 0 failures and 0 unknown outputs, and its routed layout met setup, hold, pulse width and recovery at the slow and
+fast standard-cell corners with a 0.8 ns ring clock and a 5 % derate (worst slack 0.110 ns, hold at the fast corner),
+with 0 routing violations. The core alone is checked by `signoff run signoff/core.toml` (SIGNOFF PASS on commit
+1f13ba9, whose circuits and layout are those of 3950704): DRC and LVS of both cells, the shifter's tpLH into the
+extracted stage (at most 420 ps, 393 ps worst) and the stage's rise into 1 pF (at most 300 ps, 210 ps worst), and the
+planted layout fault caught by LVS. The driver's three planted faults (final pMOS width, predriver pMOS width, early
+window in the controller) each fail their row. The crossings of the ranges that no corner reaches are in
+`doc/crossings.rst`.
 
-| Own row                              | Limit            | Worst  | Worst point                 |
-|--------------------------------------|------------------|--------|-----------------------------|
-| pad_edge_skew, \|tpLH - tpHL\|       | at most 30 ps    | 24.7   | sf_cold, 85 C, 3.6 V        |
-| break_before_make, dead time         | at least 10 ps   | 56.9   | sf_cold, -20 C, 3.6 V       |
-| return_rise_delay, pad to ret        | at most 500 ps   | 202    | ss_hot, -20 C               |
-| return_fall_delay, pad to ret        | at most 500 ps   | 411    | ss_hot, -20 C               |
-
-At the worst delay point the predriver, the shifter and the output stage take 244, 401 and 478 ps, each above its
-budget of 200, 350 and 450 ps. On the schematic with the estimated wire loads put back, a hand run of the edges deck
-gave 1213 ps at the same point, so the target
-of 1100 ps there, which was to leave 100 ps for extraction, is missed and listed. The extracted core is faster
-than its estimate. The core alone is checked in `signoff run signoff/core.toml`, which gave SIGNOFF PASS in the same
-run: DRC and LVS of both cells, the shifter's tpLH into the extracted stage (at most 420 ps, 396 ps worst) and
-the stage's rise into 1 pF (at most 300 ps, 210 ps worst), both at ss_hot, 85 C, 3.0 V, and the planted layout fault
-(a missing drain via in the shifter) caught by LVS. The crossings of the ranges that no corner reaches are in `doc/crossings.rst`, and every row
-holds there.
-
-The eye below is the tt pad waveform of that run, plotted by `doc/plot_eye.py`. Both edges are clean. The pad lifts about
-0.1 V above VDDH as the final pMOS gate is driven up just before a fall, and dips as far below ground before a rise.
+On the schematic with estimated wire loads the worst delay was 1213 ps in a hand run, so the target of 1100 ps there,
+which was to leave 100 ps for extraction, is missed and listed. The extracted core gives 1101 ps at the same point.
 
 ![pad eye at tt](doc/eye_tt.png)
 
-The rows of the Verilog-A model, the controller's bench and reset test and its OpenROAD flow have no bench yet. They
-stand in `signoff/pending` with every other open item, and `signoff run` prints them as open.
-
 ## 5 Use
 
-The project needs the sign-off command `signoff`, ngspice 45 with d_cosim, Icarus Verilog, Yosys, KLayout, Magic,
-Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and Python 3 with numpy, scipy, pytest and the klayout module. The last line of `signoff run` is its verdict, and only
-SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list.
+The project needs the sign-off command `signoff`, ngspice 45 with d_cosim, OpenVAF, Icarus Verilog, Yosys, OpenROAD
+with the OpenROAD flow scripts under `$FLOW_HOME`, KLayout, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and
+Python 3 with numpy, scipy, pytest and the klayout module (matplotlib for the datasheet's plots). The last line of
+`signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
+on the pending list.
 
-The whole circuit at the typical corner, every bench, printing its figures:
+The whole circuit at the typical corner, every bench of the driver, printing its figures:
 
     make tt
 
-The tests, which build everything from source (device tables, controller, core layout), run the pytest suite, the
-project's own rule script on the drawn core and then `signoff run` on both configurations:
+The tests, which build everything from source (device tables, controller, core layout, model), run the pytest
+suite, the project's own rule script on the drawn core and then `signoff run` on both configurations, the controller's
+logic bench and OpenROAD flow included:
 
     make check
 
-`make sizing` rebuilds the device tables and prints the loop's widths of the output stage. `make rtl` builds the
-controller for co-simulation. `make layout` draws the core into `build/layout/`, and `make rules` runs
-`layout/rules.py`, which measures LU.b (the farthest part of an N+ area outside a well from a substrate tie, against
-20 um) and the spacing beside wide lines on Metal1 to Metal5 and TopMetal2, and fails on any violation. `make
-crossings` runs the benches at the crossings of the operating ranges.
+The other targets are listed below.
+
+| Target        | Does                                                                                       |
+|---------------|--------------------------------------------------------------------------------------------|
+| sizing        | rebuilds the device tables and prints the loop's widths of the output stage                |
+| rtl           | builds the controller for co-simulation in ngspice                                         |
+| logic         | runs the controller's logic bench and reset test in Icarus                                 |
+| flow          | runs the controller through the OpenROAD flow and prints its timing figures                |
+| layout        | draws the core into `build/layout/`                                                        |
+| rules         | runs `layout/rules.py` (LU.b against 20 um, spacing beside wide metal), fails on a violation |
+| model         | compiles the Verilog-A model into `build/model/leeward_drive.osdi`                         |
+| eye-prbs15    | fits the model at each corner and prints its PRBS15 eye at 1 Gb/s (about an hour)          |
+| crossings     | runs the benches at the crossings of the operating ranges                                  |
+| datasheet     | writes the datasheet's tables and plots from the last `signoff run`, `RUN="..."` names it  |
 
 ## 6 Documents
 
-The design review's findings and what covers them are in `doc/design_review.rst`. Design failures met on the way,
+The datasheet of the IP is `doc/datasheet.rst`. The design review's findings and what covers them are in
+`doc/design_review.rst`. Design failures met on the way,
 with their causes and fixes, are in `doc/failures.rst`. The crossings are in `doc/crossings.rst`. Open items are
 listed in `signoff/pending`.

@@ -28,8 +28,8 @@ The settings of the flow are given in the table below.
 | pins               | top and bottom edges only                                                |
 | fill               | sg13g2_fill_1 and sg13g2_fill_2, no decap cells                          |
 
-The ring clock is the shorter of 0.8 ns and the fastest ring period (1490.1 ps at ff, 1.32 V, 3.6 V and -20 C), and
-it keeps that ring's duty cycle of 793.28 ps high and 696.81 ps low.
+The ring clock is the shorter of 0.8 ns and the fastest ring period (1495.3 ps at ff, 1.32 V, 3.6 V and -20 C, ring
+bench on commit 3950704), and it keeps that ring's duty cycle of 796.61 ps high and 698.71 ps low.
 
 ## 3 Timing exceptions
 
