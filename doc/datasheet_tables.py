@@ -72,6 +72,18 @@ def worst(row, found):
     return pick(found, key=lambda item: item[1])
 
 
+def simple_table(title, header, body):
+    widths = [max(len(line[index]) for line in [header] + body) for index in range(len(header))]
+    rule = "  ".join("=" * width for width in widths)
+    lines = [f".. table:: {title}", "", "   " + rule]
+    lines.append("   " + "  ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip())
+    lines.append("   " + rule)
+    for line in body:
+        lines.append("   " + "  ".join((text or "..").ljust(width) for text, width in zip(line, widths)).rstrip())
+    lines.append("   " + rule)
+    return lines
+
+
 def table(rows, values, title):
     header = ["Row", "Limit", "Unit"] + CORNERS + ["Worst point", "Source"]
     body = []
@@ -86,15 +98,7 @@ def table(rows, values, title):
         point = worst(row, found)[0] if found else "not measured"
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
         body.append([name, limit(row), row.get("unit", "")] + cells + [point, source(row["figure"])])
-    widths = [max(len(line[index]) for line in [header] + body) for index in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [f".. table:: {title}", "", "   " + rule]
-    lines.append("   " + "  ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip())
-    lines.append("   " + rule)
-    for line in body:
-        lines.append("   " + "  ".join((text or "..").ljust(width) for text, width in zip(line, widths)).rstrip())
-    lines.append("   " + rule)
-    return lines
+    return simple_table(title, header, body)
 
 
 def controller_table(rows, values, title):
@@ -104,15 +108,7 @@ def controller_table(rows, values, title):
         found = values.get(row["name"], [])
         value = number(found[0][1]) if len(found) == 1 else "not measured"
         body.append([row["name"], limit(row), row.get("unit", ""), value, source(row["figure"])])
-    widths = [max(len(line[index]) for line in [header] + body) for index in range(len(header))]
-    rule = "  ".join("=" * width for width in widths)
-    lines = [f".. table:: {title}", "", "   " + rule]
-    lines.append("   " + "  ".join(text.ljust(width) for text, width in zip(header, widths)).rstrip())
-    lines.append("   " + rule)
-    for line in body:
-        lines.append("   " + "  ".join(text.ljust(width) for text, width in zip(line, widths)).rstrip())
-    lines.append("   " + rule)
-    return lines
+    return simple_table(title, header, body)
 
 
 def no_corner(row):
