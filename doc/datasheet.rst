@@ -95,7 +95,7 @@ itself reaches 3.6 V, above that rating. Over the corners and mismatch seeds
 the sg13_hv nodes swing up to 0.26 V above VDDH and 0.45 V below ground (the
 shifter outputs, coupled through the pull-downs' gate-drain capacitance), and
 the largest voltage across an sg13_hv device is 4.05 V at fs_hot, -20 C, VDDH
-3.6 V (dcd bench, signoff run of 2026-12-25 on commit 3950704). This is
+3.6 V (dcd bench, CI run on a clean clone of commit 59aaeae). This is
 listed as unmet in the pending list of the project.
 
 3.2 Power-up and power-down
@@ -113,16 +113,16 @@ stays, the shifter keeps its last state and the pad its last level.
 The sequence bench ramps VDDH to its corner value over 10 us with VDDL at
 0 V, then brings VDDL up and down again with din low. The VDDH current with
 VDDL off is the own row vddh_current_vddl_off of section 4, at most 2 uA at
-every corner with 10 mismatch seeds. Before the keepers were added, VDDH drew
+every corner with 10 mismatch seeds, and 4.2 nA at most (ff_hot) in the run
+of section 4. Before the keepers were added, VDDH drew
 17.7 mA at tt with VDDL off and the pad sat at 1.26 V.
 
 4 Electrical characteristics
 ============================
 
 The tables below were written by ``doc/datasheet_tables.py`` from
-``signoff run`` of both configurations on 2026-12-25, of the driver on commit
-3950704 and of the core alone on commit 1f13ba9, whose circuits and layout are
-the same. Both gave SIGNOFF PASS. Each
+``signoff run`` of both configurations in the CI run on a clean clone of
+commit 59aaeae on 2026-12-25. Both gave SIGNOFF PASS. Each
 column is the worst value at that corner over both ends of temperature and
 VDDH and, where the row has mismatch, over 10 fixed seeds. The corners are
 given below.
@@ -333,9 +333,21 @@ of section 3, and measures the pad eye from 20 ns on. The width is the
 unit interval less the spread of the pad's crossings of half VDDH, and the
 height the gap between the lowest high bit and the highest low bit at the eye
 centre, as a fraction of VDDH. The figures of
-EYE_RUN are given below.
+``make eye-prbs15`` on commit 39c83aa on 2026-12-25, whose circuits are those
+of section 4, are given below. The run took 60 min.
 
-EYE_TABLE
+=========  ========  ==========
+Corner     Width     Height
+=========  ========  ==========
+tt         0.992 UI  99.3 %
+sf_cold    0.982 UI  99.7 %
+ss_hot     0.959 UI  96.6 %
+ff_hot     0.986 UI  99.6 %
+fs_hot     0.980 UI  98.0 %
+=========  ========  ==========
+
+Every corner is above the PRBS7 limits of the transistors (0.85 UI and 85 %).
+The narrowest eye is at ss_hot, the corner of the slowest edges.
 
 7 Layout
 ========

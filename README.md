@@ -86,8 +86,8 @@ gate-drain capacitance), and the largest voltage across an sg13_hv device is 4.0
 
 ## 4 Results
 
-The figures below come from `signoff run signoff/leeward.toml` on commit 3950704 on 2026-12-25 (SIGNOFF PASS,
-16 min 27 s on 8 cores), with the level shifter and the output stage extracted from their layout and the predriver
+The figures below come from `signoff run signoff/leeward.toml` in the run of `.ci/run` on a clean clone of commit
+59aaeae on 2026-12-25 (SIGNOFF PASS; the whole of CI took 18 min 44 s on 8 cores), with the level shifter and the output stage extracted from their layout and the predriver
 and return buffer as schematics with estimated wire loads. Every edge, delay and duty-cycle figure is the worst of both
 ends of temperature and VDDH at each of the five corners, and the duty-cycle, skew and dead-time figures are the worst
 of 10 fixed-seed mismatch samples at each of those 20 points. The datasheet, `doc/datasheet.rst`, gives every row at
@@ -111,12 +111,13 @@ every corner.
 The tt column is the worst at tt over the points that the row runs there. The controller's logic bench and reset test
 gave 0 failures and 0 unknown outputs, and its routed layout met setup, hold, pulse width and recovery at the slow and
 fast standard-cell corners with a 0.8 ns ring clock and a 5 % derate (worst slack 0.110 ns, hold at the fast corner),
-with 0 routing violations. The core alone is checked by `signoff run signoff/core.toml` (SIGNOFF PASS on commit
-1f13ba9, whose circuits and layout are those of 3950704): DRC and LVS of both cells, the shifter's tpLH into the
+with 0 routing violations. The core alone is checked by `signoff run signoff/core.toml` (SIGNOFF PASS in the same
+run): DRC and LVS of both cells, the shifter's tpLH into the
 extracted stage (at most 420 ps, 393 ps worst) and the stage's rise into 1 pF (at most 300 ps, 210 ps worst), and the
 planted layout fault caught by LVS. The driver's three planted faults (final pMOS width, predriver pMOS width, early
 window in the controller) each fail their row. The crossings of the ranges that no corner reaches are in
-`doc/crossings.rst`.
+`doc/crossings.rst`. The Verilog-A model, fitted at each corner, gave a PRBS15 eye at 1 Gb/s of at least 0.959 UI
+and 96.6 % (ss_hot, `make eye-prbs15` on commit 39c83aa), given for every corner in the datasheet.
 
 On the schematic with estimated wire loads the worst delay was 1213 ps in a hand run, so the target of 1100 ps there,
 which was to leave 100 ps for extraction, is missed and listed. The extracted core gives 1101 ps at the same point.

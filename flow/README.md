@@ -9,7 +9,7 @@ figures of the sign-off bench `flow` are read from those reports by `leeward.flo
 when a flow step fails or when a report or a section of one is missing or cannot be parsed.
 
 The bench is run with `signoff sim signoff/leeward.toml flow --samples 0`, or by hand with `bash flow/run.sh`. It uses 2
-threads, or FLOW_CORES when that is set, and took 136 s for the flow and about 190 s in all.
+threads, or FLOW_CORES when that is set, and the bench took 165 s in all (signoff sim on commit 4a4481a).
 
 ## 2 Settings
 
@@ -43,13 +43,13 @@ The constraints hold the exceptions listed below.
 
 ## 4 Results
 
-The figures of the run of commit a9e73d8 are given in the table below.
+The figures of the CI run on a clean clone of commit 59aaeae are given in the table below.
 
 | Figure                          | Slow     | Fast     |
 |---------------------------------|----------|----------|
 | worst setup slack               | 0.282 ns | 0.587 ns |
 | worst hold slack                | 0.265 ns | 0.110 ns |
-| worst minimum pulse width slack | 0.141 ns | 0.295 ns |
+| worst minimum pulse width slack | 0.141 ns | 0.294 ns |
 | worst recovery or removal slack | 0.145 ns | 0.229 ns |
 
 The die is 222.89 um by 222.89 um and holds 896 core cells (fill, tie and antenna cells not counted), and detailed routing ended with 0 violations.
