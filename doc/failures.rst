@@ -289,3 +289,10 @@ VDDH, none draws more than 0.1 nA.
 * Merging the model into the main line dropped the ``[[fault]]`` header of
   the predriver fault, and ``signoff sim`` stopped with a configuration error
   (a value written twice) before any bench ran.
+
+20. Datasheet target on a new machine
+-------------------------------------
+
+``make datasheet`` stopped at its first plot on a freshly set-up machine,
+because matplotlib was not installed there. The README now lists it with the
+tools the project needs, and CI, which makes no plot, does not install it.
