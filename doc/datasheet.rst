@@ -90,7 +90,8 @@ The SG13G2 Process Specification (sections 2.4 and 2.5) rates sg13_hv devices
 for 3.3 V of VGS at gate lengths of at least 0.6 um (NMOS) and 0.5 um (pMOS).
 The level shifter and the output stage use the minimum lengths (0.45 and
 0.40 um) with VDDH across them, because at the rated lengths the delay reached
-1704 ps at ss, 1.08 V, 3.0 V, 85 C against the 1200 ps limit. The VDDH range
+1704 ps at ss, 1.08 V, 3.0 V, 85 C against the 1200 ps limit (hand run of
+the edges deck on the schematic, before the keepers). The VDDH range
 itself reaches 3.6 V, above that rating. Over the corners and mismatch seeds
 the sg13_hv nodes swing up to 0.26 V above VDDH and 0.45 V below ground (the
 shifter outputs, coupled through the pull-downs' gate-drain capacitance), and
@@ -108,14 +109,18 @@ the shifter's pMOS pair then holds it in one of its two full-rail states, so
 exactly one final device is on and no current flows from VDDH to ground. The
 pad then rests at 0 V or at VDDH, as leakage and mismatch decide while VDDH
 comes up, and it follows din once VDDL is up. When VDDL is removed while VDDH
-stays, the shifter keeps its last state and the pad its last level.
+stays, the keepers hold the shifter's last state. The bench removes VDDL only
+with the pad low, where the pad stayed low and VDDH drew at most 4.3 nA. The
+state with the pad at VDDH and VDDL off is reached on power-up by 16 of the 50
+seeds, which drew at most 3.4 nA (run of section 4).
 
 The sequence bench ramps VDDH to its corner value over 10 us with VDDL at
 0 V, then brings VDDL up and down again with din low. The VDDH current with
 VDDL off is the own row vddh_current_vddl_off of section 4, at most 2 uA at
 every corner with 10 mismatch seeds, and 4.2 nA at most (ff_hot) in the run
-of section 4. Before the keepers were added, VDDH drew
-17.7 mA at tt with VDDL off and the pad sat at 1.26 V.
+of section 4. Before the keepers were added, VDDH drew 17.7 mA at tt with VDDL
+off and the pad sat at 1.26 V (sequence bench with a 10 ns VDDH ramp,
+``signoff sim`` at tt).
 
 4 Electrical characteristics
 ============================
@@ -322,7 +327,9 @@ of a corner is included. An instance is written as below.
     .endc
 
 The model is fitted at one load of 1 pF and at 1 Gb/s, and holds for NRZ data
-at that rate and load at the corner of its card.
+at that rate and load at the corner of its card. Its loopback delays are fitted
+with ret driven by the din source, not by the return buffer, and the model's
+ring period in test mode is not compared with the transistors.
 
 6.4 PRBS15 eye
 --------------
@@ -354,8 +361,9 @@ The narrowest eye is at ss_hot, the corner of the slowest edges.
 
 The level shifter and the output stage form the core, drawn by
 ``layout/level_shifter.py`` and ``layout/output_stage.py`` from the kit's
-PCells. Both cells are DRC clean and match their schematics in LVS. The
-sizes and the project's own rule figures are given below.
+PCells. Both cells are DRC clean and match their schematics in LVS (run of
+section 4). The sizes and the project's own rule figures (``make rules`` on
+commit 3950704) are given below.
 
 =============  ================  ======================  ==========================
 Cell           Size              Farthest N+ from a tie  Wide-metal spacing errors

@@ -3,9 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import argparse
-import csv
 import sys
-from collections import defaultdict
 from pathlib import Path
 
 import matplotlib
@@ -13,19 +11,16 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plot  # noqa: E402
 
-ROOT    = Path(__file__).resolve().parent.parent
-CORNERS = ["tt", "sf_cold", "ss_hot", "ff_hot", "fs_hot"]
+from datasheet_tables import CORNERS, ROOT, load_config, load_values  # noqa: E402
 
 
-def read(path):
-    if not path.is_file():
-        sys.exit(f"plot_rows.py: {path} is missing; run signoff run first")
-    values = defaultdict(list)
-    with path.open() as handle:
-        for record in csv.DictReader(handle):
-            if record["row"] != "row":
-                values[record["row"]].append((record["where"], float(record["value"])))
-    return values
+def bounds():
+    """Each row's bound, from the configuration and its locked limits."""
+    found = {}
+    for row in load_config(ROOT / "signoff" / "leeward.toml"):
+        if "max" in row:
+            found[row["name"]] = row["max"]
+    return found
 
 
 def point(where):
@@ -35,11 +30,12 @@ def point(where):
     return where.split()[0], words.get("temp"), words.get("vddh"), sample
 
 
-def edges(values, run, out):
+def edges(values, limits, run, out):
     figure, axes = plot.subplots(1, 3, figsize=(9, 3), dpi=100, sharey=False)
-    for axis, (row, title, bound) in zip(axes, [("rise_time", "rise 20-80 %", 300),
-                                                 ("fall_time", "fall 80-20 %", 300),
-                                                 ("propagation_delay", "delay din to pad", 1200)]):
+    for axis, (row, title) in zip(axes, [("rise_time", "rise 20-80 %"),
+                                         ("fall_time", "fall 80-20 %"),
+                                         ("propagation_delay", "delay din to pad")]):
+        bound = limits[row]
         for offset, corner in enumerate(CORNERS):
             found = [(point(where), value) for where, value in values[row] if where.split()[0] == corner]
             found.sort(key=lambda item: (float(item[0][1]), float(item[0][2])))
@@ -56,10 +52,11 @@ def edges(values, run, out):
     figure.savefig(out)
 
 
-def duty(values, run, out):
+def duty(values, limits, run, out):
     figure, axes = plot.subplots(1, 2, figsize=(9, 3), dpi=100)
-    for axis, (row, title, bound) in zip(axes, [("duty_cycle_distortion", "duty-cycle distortion", 60),
-                                                 ("pad_edge_skew", "|tpLH - tpHL|", 30)]):
+    for axis, (row, title) in zip(axes, [("duty_cycle_distortion", "duty-cycle distortion"),
+                                         ("pad_edge_skew", "|tpLH - tpHL|")]):
+        bound = limits[row]
         for offset, corner in enumerate(CORNERS):
             found = [value for where, value in values[row] if where.split()[0] == corner]
             axis.plot([offset + (index % 10 - 4.5) * 0.03 for index in range(len(found))], found, ".",
@@ -82,12 +79,15 @@ def main(argv=None):
     parser.add_argument("--duty", default=str(ROOT / "doc" / "duty.png"))
     arguments = parser.parse_args(argv)
 
-    values = read(Path(arguments.values))
+    values = load_values(Path(arguments.values))
+    limits = bounds()
     for row in ("rise_time", "fall_time", "propagation_delay", "duty_cycle_distortion", "pad_edge_skew"):
         if not values[row]:
             sys.exit(f"plot_rows.py: no values of {row} in {arguments.values}")
-    edges(values, arguments.run, arguments.edges)
-    duty(values, arguments.run, arguments.duty)
+        if row not in limits:
+            sys.exit(f"plot_rows.py: row {row} has no upper bound in the configuration")
+    edges(values, limits, arguments.run, arguments.edges)
+    duty(values, limits, arguments.run, arguments.duty)
     return 0
 
 

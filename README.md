@@ -43,6 +43,8 @@ from the kit's PCells. The shifter is mirror-symmetric about its centre line wit
 orientation, the keepers included. The final devices are split into segments of four (pMOS) and two (NMOS) fingers between tie strips, with
 a guard ring round each, and wide Metal3 and Metal4 plates carry VDDH, VSS and the pad.
 
+The sizes and the project's own rule figures below are from `make layout` and `make rules` on commit 3950704.
+
 | Cell          | Size            | Farthest N+ from a tie | Wide-metal spacing errors |
 |---------------|-----------------|------------------------|---------------------------|
 | level_shifter | 25.82 x 14.81 um| 4.9 um                 | 0                         |
@@ -70,7 +72,7 @@ The driver is specified over VDDL 1.08 to 1.32 V, VDDH 3.0 to 3.6 V and -20 to 8
 by an sg13_lv inverter of 4 um NMOS and 8 um pMOS through 50 ohm, and the figures hold for that drive. The duty-cycle
 distortion depends on the edge at din: with a 1 um and 2 um inverter instead, the nominal |tpLH - tpHL| grew from
 11.8 to 18.5 ps and the delay from 1100 to 1143 ps (dcd bench at sf_cold, ss_hot, fs_hot and ff_hot and their
-supply and temperature ends, run by hand with the source changed, commit 83ba3d6). A weaker driver is not covered.
+supply and temperature ends, run by hand with the source changed, commit 83ba3d6, before the keepers). A weaker driver is not covered.
 
 VDDL should come up with or before VDDH. Without VDDL the keepers hold the shifter in one of its two full-rail states,
 so exactly one final device is on, no current flows from VDDH to ground and the pad rests at 0 V or at VDDH. The
@@ -78,7 +80,8 @@ so exactly one final device is on, no current flows from VDDH to ground and the 
 
 The SG13G2 Process Specification (sections 2.4 and 2.5) rates sg13_hv devices for 3.3 V of VGS at gate lengths of at
 least 0.6 um (NMOS) and 0.5 um (pMOS). The level shifter and the output stage use the minimum lengths (0.45 and
-0.40 um) with VDDH across them, because at the rated lengths the delay reached 1704 ps at ss, 1.08 V, 3.0 V, 85 C
+0.40 um) with VDDH across them, because at the rated lengths the delay reached 1704 ps at ss, 1.08 V, 3.0 V, 85 C (hand run on the schematic, before
+the keepers)
 against the 1200 ps limit. The VDDH range itself reaches 3.6 V, above that rating. Over the corners the sg13_hv
 nodes swing up to 0.26 V above VDDH and 0.45 V below ground (the shifter outputs, coupled through the pull-downs'
 gate-drain capacitance), and the largest voltage across an sg13_hv device is 4.05 V at fs_hot, -20 C, VDDH 3.6 V
@@ -119,8 +122,12 @@ window in the controller) each fail their row. The crossings of the ranges that 
 `doc/crossings.rst`. The Verilog-A model, fitted at each corner, gave a PRBS15 eye at 1 Gb/s of at least 0.959 UI
 and 96.6 % (ss_hot, `make eye-prbs15` on commit 39c83aa), given for every corner in the datasheet.
 
-On the schematic with estimated wire loads the worst delay was 1213 ps in a hand run, so the target of 1100 ps there,
-which was to leave 100 ps for extraction, is missed and listed. The extracted core gives 1101 ps at the same point.
+On the schematic with estimated wire loads the delay at ss_hot, 85 C, 3.0 V is 1167.5 ps (`signoff sim` of the edges
+bench with `--schematic`, commit 8d54cd4), so the target of 1100 ps there, which was to leave 100 ps for extraction,
+is missed and listed. The extracted core gives 1101 ps at the same point. Its segments, predriver 244 ps, shifter
+400 ps and output stage 480 ps, each exceed their share of the delay budget (200, 350 and 450 ps), and at tt the
+same segments take 158, 251 and 346 ps against 120, 200 and 250 ps (edges bench, run above). Only the total is a limit
+of the specification, and it is met. Both misses are listed in `signoff/pending`.
 
 ![pad eye at tt](doc/eye_tt.png)
 
