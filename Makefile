@@ -45,6 +45,12 @@ signoff: build
 
 CROSSINGS := ff_hot_low:ff_hot:vdd=1.08,vddh=3.0 ss_high:ss_hot:vdd=1.32,vddh=3.6 ff_cold:ff_hot:temp=-20
 
+# Each corner also runs at the other end of VDDL, with its own sweep of
+# temperature and VDDH: tt at both ends, sf_cold and ss_hot at 1.32 V, ff_hot
+# and fs_hot at 1.08 V. The dcd bench runs there with its seeds.
+VDDL_ENDS := tt_low:tt:1.08 tt_high:tt:1.32 sf_high:sf_cold:1.32 ss_high_vddl:ss_hot:1.32 \
+             ff_low:ff_hot:1.08 fs_low:fs_hot:1.08
+
 crossings: build
 	@mkdir -p build/crossings
 	@for item in $(CROSSINGS); do \
@@ -55,6 +61,13 @@ crossings: build
 	    done; \
 	    for bench in shifter stage; do \
 	        signoff sim $(CORE) $$bench --corner $$corner $$at --samples 0 | tee build/crossings/$$name.$$bench.txt || exit 1; \
+	    done; \
+	 done
+	@for item in $(VDDL_ENDS); do \
+	    name=$${item%%:*}; rest=$${item#*:}; corner=$${rest%%:*}; vdd=$${rest#*:}; \
+	    signoff sim $(CONFIG) dcd --corner $$corner --at vdd=$$vdd --samples 10 | tee build/crossings/$$name.dcd.txt || exit 1; \
+	    for bench in eye static; do \
+	        signoff sim $(CONFIG) $$bench --corner $$corner --at vdd=$$vdd --samples 0 | tee build/crossings/$$name.$$bench.txt || exit 1; \
 	    done; \
 	done
 

@@ -49,30 +49,20 @@ Xret ret vcore 0 ring_load
 .meas tran skew_ps      param='abs((tr4-dr4)-(tf4-df4))*1e12'
 
 * sg13_hv nodes beyond the rails
-.meas tran hi_lsp  max v(xdut.ls_p)
-.meas tran hi_lsn  max v(xdut.ls_n)
-.meas tran hi_mid  max v(xdut.xls.mid)
-.meas tran hi_midn max v(xdut.xls.mid_n)
-.meas tran hi_p1   max v(xdut.xout.p1)
-.meas tran hi_p2   max v(xdut.xout.p2)
-.meas tran hi_gp   max v(xdut.xout.gp)
-.meas tran hi_n1   max v(xdut.xout.n1)
-.meas tran hi_gn   max v(xdut.xout.gn)
-.meas tran hi_pad  max v(pad)
-.meas tran lo_lsp  min v(xdut.ls_p)
-.meas tran lo_lsn  min v(xdut.ls_n)
-.meas tran lo_mid  min v(xdut.xls.mid)
-.meas tran lo_midn min v(xdut.xls.mid_n)
-.meas tran lo_p1   min v(xdut.xout.p1)
-.meas tran lo_p2   min v(xdut.xout.p2)
-.meas tran lo_gp   min v(xdut.xout.gp)
-.meas tran lo_n1   min v(xdut.xout.n1)
-.meas tran lo_gn   min v(xdut.xout.gn)
-.meas tran lo_pad  min v(pad)
-.meas tran node_max param='max(max(max(max(hi_lsp,hi_lsn),max(hi_mid,hi_midn)),max(max(hi_p1,hi_p2),max(hi_gp,hi_n1))),max(hi_gn,hi_pad))'
-.meas tran node_min param='min(min(min(min(lo_lsp,lo_lsn),min(lo_mid,lo_midn)),min(min(lo_p1,lo_p2),min(lo_gp,lo_n1))),min(lo_gn,lo_pad))'
-.meas tran overshoot_v   param='node_max-vddh'
-.meas tran undershoot_v  param='-node_min'
-.meas tran device_peak_v param='max(node_max,vddh-node_min)'
+Bexc exc 0 V='max(max(max(max(max(v(xdut.ls_p),v(xdut.ls_n)),max(v(xdut.xls.mid),v(xdut.xls.mid_n))),max(max(v(xdut.xout.p1),v(xdut.xout.p2)),max(v(xdut.xout.gp),v(xdut.xout.n1)))),max(v(xdut.xout.gn),v(pad)))-v(vddh),
++ -min(min(min(min(v(xdut.ls_p),v(xdut.ls_n)),min(v(xdut.xls.mid),v(xdut.xls.mid_n))),min(min(v(xdut.xout.p1),v(xdut.xout.p2)),min(v(xdut.xout.gp),v(xdut.xout.n1)))),min(min(v(xdut.xout.gn),v(pad)),v(xdut.xret.rb))))'
+
+* largest voltage between two terminals of one sg13_hv device: the keepers and
+* pull-downs (out against out_n, gate-drain), the limiters (drain-source,
+* gate-source), each chain stage gate-drain, and the return buffer's input
+Bpk pk 0 V='max(max(max(max(abs(v(xdut.ls_p)-v(xdut.ls_n)),abs(v(xdut.ls_p)-v(xdut.inn))),max(abs(v(xdut.ls_n)-v(xdut.inp)),abs(v(xdut.ls_p)-v(xdut.xls.mid_n)))),
++ max(max(abs(v(xdut.ls_n)-v(xdut.xls.mid)),abs(v(xdut.ls_p)-v(xdut.xls.mid))),max(abs(v(xdut.ls_n)-v(xdut.xls.mid_n)),abs(v(xdut.inn)-v(xdut.xls.mid))))),
++ max(max(max(abs(v(xdut.inp)-v(xdut.xls.mid_n)),abs(v(xdut.ls_p)-v(xdut.xout.p1))),max(abs(v(xdut.ls_n)-v(xdut.xout.n1)),abs(v(xdut.xout.p1)-v(xdut.xout.p2)))),
++ max(max(abs(v(xdut.xout.p2)-v(xdut.xout.gp)),abs(v(xdut.xout.n1)-v(xdut.xout.gn))),max(max(abs(v(xdut.xout.gp)-v(pad)),abs(v(xdut.xout.gn)-v(pad))),abs(v(pad)-v(xdut.xret.rb))))))'
+
+.meas tran exc_max max v(exc) from=1n to=12n
+.meas tran pk_max  max v(pk)  from=1n to=12n
+.meas tran excursion_v   param='exc_max'
+.meas tran peak_excess_v param='max(pk_max,vddh+exc_max)-vddh'
 
 .end

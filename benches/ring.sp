@@ -30,15 +30,15 @@ Xret ret vcore 0 ring_load
 Vloop loop 0 PWL(0 {vddh} 20n {vddh} 20.15n 0 30n 0 30.15n {vddh})
 Rloop loop loop_r 50
 Xsrc_l loop_r lb_open vcore 0 return_buffer
-Xpre_o din vddl lb_open inp_o inn_o vddl 0 predriver
-Xls_o  inp_o inn_o ls_p_o ls_n_o vddh 0 level_shifter
+Xpre_o din vddl lb_open inp_o inn_o inpb_o innb_o vddl 0 predriver
+Xls_o  inp_o inn_o inpb_o innb_o ls_p_o ls_n_o vddh 0 level_shifter
 Xout_o ls_p_o ls_n_o pad_o vddh 0 output_stage
 Xrb_o  pad_o ret_open vddl 0 return_buffer
 Cload_o pad_o 0 1p
 Xret_o ret_open vcore 0 ring_load
 
 * loopback gate that ret drives in the closed ring
-Xpre_l din vddl ret_open nc_p nc_n vddl 0 predriver
+Xpre_l din vddl ret_open nc_p nc_n nc_pb nc_nb vddl 0 predriver
 
 * Both rings start with pad low. The nodesets steer the operating point past the
 * two cross-coupled shifters, where it failed to converge at ss_hot.

@@ -8,28 +8,31 @@
 * ------------------------------------------------------------------------------
 * Input drivers
 * ------------------------------------------------------------------------------
-* Equal to the predriver's last inverters (Xp, Xi), each fed through 50 ohm by
-* a source with 40 ps edges, as in the shifter bench.
+* Equal to the predriver's splitter inverter and last inverters (Xs, Xp), each
+* fed through 50 ohm by a source with 40 ps edges. out_b is the complement that
+* the level shifter's neutralizing capacitors take.
 
-.subckt stage_driver in out vddl vss
+.subckt stage_driver in out out_b vddl vss
 Rsrc in in_r 50
-Xd_n out in_r vss  vss  sg13_lv_nmos w=10u l=0.13u ng=2
-Xd_p out in_r vddl vddl sg13_lv_pmos w=20u l=0.13u ng=4
+Xs_n out_b in_r vss  vss  sg13_lv_nmos w=4u   l=0.13u ng=1
+Xs_p out_b in_r vddl vddl sg13_lv_pmos w=8u   l=0.13u ng=2
+Xd_n out   out_b vss  vss  sg13_lv_nmos w=2.4u l=0.3u  ng=1
+Xd_p out   out_b vddl vddl sg13_lv_pmos w=20u  l=0.13u ng=4
 .ends stage_driver
 
 * supplies
 Vddl vddl 0 {vdd}
 Vddh vddh 0 {vddh}
 
-* stimulus, inp 01010 and inn its complement, one bit per 2 ns
+* stimulus, one bit per 2 ns; each driver inverts twice, so inp follows stim_n
 Vstim_p stim_p 0 PWL(0 {vdd} 1.98n {vdd} 2.02n 0 3.98n 0 4.02n {vdd} 5.98n {vdd} 6.02n 0 7.98n 0 8.02n {vdd} 10n {vdd}) r=0
 Vstim_n stim_n 0 PWL(0 0 1.98n 0 2.02n {vdd} 3.98n {vdd} 4.02n 0 5.98n 0 6.02n {vdd} 7.98n {vdd} 8.02n 0 10n 0) r=0
-Xdrv_p stim_p inp vddl 0 stage_driver
-Xdrv_n stim_n inn vddl 0 stage_driver
+Xdrv_p stim_n inp inp_b vddl 0 stage_driver
+Xdrv_n stim_p inn inn_b vddl 0 stage_driver
 
 * level shifter, device under test and its load, with a sense source for the
 * pad current
-Xls inp inn out out_n vddh 0 level_shifter
+Xls inp inn inp_b inn_b out out_n vddh 0 level_shifter
 Xdut out out_n pad vddh 0 output_stage
 Vpad pad pad_c 0
 Cpad pad_c 0 1p

@@ -5,9 +5,10 @@
 * splitter, an inverter beside an always-on transmission gate, feeds two equal
 * drivers, so inp and inn have equally sharp edges. A transmission gate
 * straight into the shifter gates left inp with a slow top and made the
-* shifter's two sides unequal.
+* shifter's two sides unequal. The splitter outputs, inp_b and inn_b, also
+* leave the block for the level shifter's neutralizing capacitors.
 
-.subckt predriver din test_en ret inp inn vddl vss
+.subckt predriver din test_en ret inp inn inp_b inn_b vddl vss
 
 * loopback inverter
 Xlb_n lb_n ret vss  vss  sg13_lv_nmos w=1u l=0.13u ng=1 $ light load on ret
@@ -30,31 +31,22 @@ Xb_p1 n2 lb_n    vddl vddl sg13_lv_pmos w=3u l=0.13u ng=1 $ ring only
 Xb_p2 n2 test_en vddl vddl sg13_lv_pmos w=3u l=0.13u ng=1 $ static input
 
 * output NAND, sel = !(n1 & n2)
-Xc_n1 sel n1 xc   vss  sg13_lv_nmos w=14.6u l=0.13u ng=2 $ fanout 2 into the splitter
-Xc_n2 xc  n2 vss  vss  sg13_lv_nmos w=14.6u l=0.13u ng=2 $ stack at twice the inverter width
-Xc_p1 sel n1 vddl vddl sg13_lv_pmos w=14.6u l=0.13u ng=2 $ equal rise and fall with the stack
-Xc_p2 sel n2 vddl vddl sg13_lv_pmos w=14.6u l=0.13u ng=2 $ equal rise and fall with the stack
+* Four fingers each, so that the NAND is no taller than the drivers' 5 um fingers.
+Xc_n1 sel n1 xc   vss  sg13_lv_nmos w=14.6u l=0.13u ng=4 $ fanout 2 into the splitter
+Xc_n2 xc  n2 vss  vss  sg13_lv_nmos w=14.6u l=0.13u ng=4 $ stack at twice the inverter width
+Xc_p1 sel n1 vddl vddl sg13_lv_pmos w=14.6u l=0.13u ng=4 $ equal rise and fall with the stack
+Xc_p2 sel n2 vddl vddl sg13_lv_pmos w=14.6u l=0.13u ng=4 $ equal rise and fall with the stack
 
 * phase splitter
-Xs_n sel_b sel  vss  vss  sg13_lv_nmos w=4u l=0.13u ng=1 $ fanout 2 into a driver
-Xs_p sel_b sel  vddl vddl sg13_lv_pmos w=8u l=0.13u ng=2 $ ratio 2 for equal edges
-Xt_n sel_d vddl sel  vss  sg13_lv_nmos w=4u l=0.13u ng=1 $ always on, delay equal to Xs
-Xt_p sel_d vss  sel  vddl sg13_lv_pmos w=8u l=0.13u ng=2 $ always on, passes the high level
+Xs_n inp_b sel  vss  vss  sg13_lv_nmos w=4u l=0.13u ng=1 $ fanout 2 into a driver
+Xs_p inp_b sel  vddl vddl sg13_lv_pmos w=8u l=0.13u ng=2 $ ratio 2 for equal edges
+Xt_n inn_b vddl sel  vss  sg13_lv_nmos w=4u l=0.13u ng=1 $ always on, delay equal to Xs
+Xt_p inn_b vss  sel  vddl sg13_lv_pmos w=8u l=0.13u ng=2 $ always on, passes the high level
 
 * drivers into the shifter gates
-Xp_n inp sel_b vss  vss  sg13_lv_nmos w=10u l=0.13u ng=2 $ 100 fF of shifter gate and wire at fanout 3
-Xp_p inp sel_b vddl vddl sg13_lv_pmos w=20u l=0.13u ng=4 $ ratio 2 for equal edges
-Xi_n inn sel_d vss  vss  sg13_lv_nmos w=10u l=0.13u ng=2 $ equal to the inp driver
-Xi_p inn sel_d vddl vddl sg13_lv_pmos w=20u l=0.13u ng=4 $ equal to the inp driver
-
-* estimated wire load
-Cw_lbn  lb_n  vss 1f
-Cw_n1   n1    vss 2f
-Cw_n2   n2    vss 2f
-Cw_sel  sel   vss 3f
-Cw_selb sel_b vss 2f
-Cw_seld sel_d vss 2f
-Cw_inp  inp   vss 8f
-Cw_inn  inn   vss 8f
+Xp_n inp inp_b vss  vss  sg13_lv_nmos w=2.4u l=0.3u ng=1 $ slow fall, the shifter pull-down lets go gently; long for mismatch
+Xp_p inp inp_b vddl vddl sg13_lv_pmos w=20u l=0.13u ng=4 $ 100 fF of shifter gate and wire at fanout 3
+Xi_n inn inn_b vss  vss  sg13_lv_nmos w=2.4u l=0.3u ng=1 $ equal to the inp driver
+Xi_p inn inn_b vddl vddl sg13_lv_pmos w=20u l=0.13u ng=4 $ equal to the inp driver
 
 .ends predriver

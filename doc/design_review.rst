@@ -10,7 +10,9 @@ corner. The findings below keep the review's identifiers. The second review's
 case is R2-1. The review of the first landing at the ends of the ranges gave
 DR-10 to DR-16, the review of the changed predriver and output stage gave
 R3-1 to R3-5, and the review of the level shifter's power-up keeper gave
-R4-1 to R4-3. *Covered now* means the named test or run exists in this
+R4-1 to R4-3. The review of the completed specification gave DR-17 to DR-21,
+the review of the plan for the drawn driver DR-22 to DR-26, and the review of
+the shifter's coupling cut R5-1 to R5-7. *Covered now* means the named test or run exists in this
 project and was run; *waits* names the part that must be built first.
 
 .. list-table::
@@ -246,3 +248,128 @@ project and was run; *waits* names the part that must be built first.
        extract the layout afresh on every run, and the figures quoted
        come from those runs.
      - Every sign-off run.
+   * - DR-17
+     - The shifter outputs dipped 0.47 V under ground and overshot VDDH by
+       0.26 V on every edge, and out against out_n reached VDDH + 0.52 V.
+     - high
+     - The predriver's driver NMOS is weak, so a pull-down lets go slowly and
+       its channel charge leaves through its source. Neutralizing MIM
+       capacitors from the splitter outputs (inp_b, inn_b) cancel the kick of
+       a rising input into the high output. The return buffer's rb gets an
+       sg13_hv keeper gated by ret (failures, entries 21 and 22).
+     - The own rows node_excursion and device_peak (dcd bench, at most
+       0.25 V) with the duty-cycle row's corners, ends and seeds, on all four
+       leaves extracted.
+   * - DR-18
+     - Every figure assumed ideal supplies, and a plain decoupling capacitor
+       tuned the bond wire to about 1.1 GHz.
+     - high
+     - The decoupling leaf (MOS capacitance with a series triode device that
+       damps the resonance, MIM on VDDL) is instantiated in the top, and the
+       supply bench runs 1010 through 1 nH and 0.1 ohm on each supply pin.
+     - The own rows supply_droop, supply_bounce, supply_delay and supply_dcd
+       at every corner and both ends of temperature and VDDH.
+   * - DR-19
+     - The predriver and return buffer carried estimated wire loads, and no
+       layout joined the four blocks.
+     - medium
+     - Both are drawn and the top cell ``leeward_drive`` places the four
+       blocks and the decoupling. Every row of the driver runs with all four
+       leaves extracted.
+     - The core configuration: DRC and LVS of every leaf and the top, a row
+       on each new block, one on the whole top, the planted top fault.
+   * - DR-20
+     - The VDDL range was swept for no duty-cycle, eye or static figure.
+     - medium
+     - ``make crossings`` runs the dcd bench with its seeds, the eye bench and
+       the static bench at the other VDDL end of each corner.
+     - The crossings record, doc/crossings.rst.
+   * - DR-21
+     - The model is compared on the deck it was fitted on.
+     - medium
+     - Not in this change. It is the next piece of work, with the
+       pre-emphasis mode.
+     - Waits for the model fitted from block benches.
+   * - DR-22
+     - The plan called the pull-down's turn-off edge free, while inp also
+       gates the limiter above out_n.
+     - high
+     - Each candidate was priced at ss_hot first (failures, entry 21). A
+       weaker driver NMOS measured faster there, because it unloads the
+       splitter, and the rising input that starts each pad edge is unchanged.
+       The slow fall adds predriver mismatch (R5-2).
+     - The propagation_delay row at every corner, the duty-cycle rows with
+       seeds.
+   * - DR-23
+     - The delay budget had no room for the new items.
+     - high
+     - A delay ledger at ss_hot, 85 C, 3.0 V with a line for each new item.
+       The longer final devices did not fit and were not drawn (failures,
+       entry 23).
+     - The propagation_delay and supply_delay rows.
+   * - DR-24
+     - The duty-cycle budget left nothing for the supply network.
+     - medium
+     - The supply network has 15 ps of the 60 ps. The supply bench runs
+       10 seeds at each corner's worst end.
+     - The supply_dcd row.
+   * - DR-25
+     - Series loss, droop and area pulled against each other.
+     - medium
+     - C >= L (I/dV)^2 sizes the VDDH capacitance, the series device sets the
+       damping, and the decoupling's area is within 12,000 um2 and the
+       driver's within 16,000 um2.
+     - The supply rows, and the cell areas that the core configuration's LVS
+       reports.
+   * - DR-26
+     - Decoupling leakage was in no budget and no figure.
+     - medium
+     - The decoupling is sg13_hv MOS and MIM only, a leaf of the top netlist,
+       so the static, power and supply benches carry it.
+     - The static row at ff_hot.
+   * - R5-1
+     - A cross-coupled pMOS hold pair straight from VDDH, dropped from the
+       plan, was still in the shifter and took break-before-make to -51 ps
+       at ss_hot and -93 ps at sf_cold.
+     - high
+     - Removed.
+     - The break_before_make row.
+   * - R5-2
+     - 3 sigma of mismatch on 1.5/0.13 um driver NMOS moved the duty-cycle
+       distortion at ss_hot by 7.6 ps, against 0.2 ps with the 10 um drivers.
+     - medium
+     - 2.4/0.3 um driver NMOS, 3.7 times the gate area.
+     - The duty-cycle and skew rows with seeds.
+   * - R5-3
+     - The neutralization had about 1 fF of margin, and its wiring was only
+       in the top cell.
+     - medium
+     - 7.0 and 5.7 fF capacitors, inp_b and inn_b routed beside their own
+       outputs in the shifter and the top, and the stress rows run on the
+       extracted leaves.
+     - The node_excursion and device_peak rows.
+   * - R5-4
+     - A bench that inverts inp to make its complement lags it and reads a
+       false failure.
+     - medium
+     - The shifter and stage benches make inp_b and inn_b with a copy of the
+       splitter inverter, then drive inp and inn from them.
+     - The shifter and stage benches.
+   * - R5-5
+     - The delay ledger left out the wires of the new ports.
+     - medium
+     - The top cell keeps them short, and the whole top runs extracted.
+     - The top row of the core configuration.
+   * - R5-6
+     - An isolated zero at 1.5 Gb/s shortens at ss_hot (591 against 641 ps).
+     - low
+     - None needed, the row is a stretch row.
+     - The eye_fast bench.
+   * - R5-7
+     - Power-up without VDDL, the return buffer keeper under mismatch with a
+       slow VDDL ramp, and the test ring were run by the review and showed no
+       fault. Leakage was reasoned only: the change adds no DC path.
+     - low
+     - None needed.
+     - The sequence and ring benches. The slow VDDL ramp was a review run
+       only.

@@ -296,3 +296,51 @@ VDDH, none draws more than 0.1 nA.
 ``make datasheet`` stopped at its first plot on a freshly set-up machine,
 because matplotlib was not installed there. The README now lists it with the
 tools the project needs, and CI, which makes no plot, does not install it.
+
+21. Shifter outputs beyond the rails, attempts
+----------------------------------------------
+
+The shifter outputs dipped 0.47 V under ground and the voltage between out and
+out_n reached VDDH + 0.52 V (design review, case DR-17). The attempts below
+were priced with hand runs of the dcd deck that ``signoff sim --schematic``
+writes, on the schematic, at ss_hot (85 C, 3.0 V) for the delay and at ff, fs,
+sf and tt at -20 C and 3.6 V and ff at 85 C and 3.6 V for the stress. The
+delay is the worse of tpLH and tpHL, 1166 ps before any change.
+
+* NMOS keepers of 2 um and 6 um: 1179 and 1251 ps, excursion 0.37 and 0.29 V.
+  The keeper that holds the low output fights the same output when it rises.
+* 10 fF to ground on each output: 1228 ps, 0.43 V. Every femtofarad on an
+  output costs about 6 ps at ss_hot, because the rising output starts each pad
+  edge.
+* Smaller pull-downs (48 to 12 um): the dip stays near 0.30 V, because the
+  node's own capacitance shrinks with the device. 30 um was 26 ps faster.
+* Neutralizing capacitors from inp to out and inn to out_n. The best passing
+  mix of pull-down, keeper and capacitor took 1231 ps.
+* Predriver drivers with a weak NMOS, so that inp and inn fall slowly: the
+  dip goes (the pull-down's channel charge leaves through its source), the
+  delay falls to 1146 ps, and the high output still overshoots 0.31 V on the
+  other edge.
+* A 3 um cross-coupled pMOS pair straight from VDDH held the high output and
+  gave 1117 ps, but it fights the falling output at the full VDDH, and
+  break-before-make went to -87 ps. A review found it still in the circuit
+  after the plan had dropped it.
+* The neutralizing capacitor taken from inn missed the kick, because inn now
+  falls slowly while inp rises fast. Taken from the splitter outputs, which
+  fall as inp and inn rise, 4 fF gave 0.22 V at 1174 ps.
+* A 2.4/0.3 um driver NMOS instead of 1.5/0.13 um has 3.7 times the gate area
+  for mismatch. A 3/0.26 um one gave 0.25 V, too fast a fall.
+* Kept: 2.4/0.3 um driver NMOS, 40 um pull-downs, 7.0 and 5.7 fF MIM
+  capacitors (out_n carries the lighter chain input). Schematic, with seeds at
+  ff_hot, fs_hot and tt: excursion at most 0.230 V and peak excess 0.247 V,
+  both at ff, -20 C, 3.0 V before the capacitors were unequal; edges bench at
+  ss_hot 1184 ps against 1167.5 ps before.
+
+22. Return buffer input node under ground
+-----------------------------------------
+
+rb, the drain of the thick-gate input inverter, dipped 0.36 V under ground at
+the cold corners on a falling pad. Xh_p's channel forms below VDDL - |Vtp| and
+draws its charge from rb after Xh_n has let go. A thin-oxide keeper of
+0.5 um held rb so hard that ret no longer fell at ss, 1.08 V, -20 C. An
+sg13_hv keeper of 0.8/0.45 um, gated by ret, keeps the dip under 0.19 V, and
+ret's fall delay there goes from 376 to 401 ps (edges bench, schematic).

@@ -20,7 +20,7 @@ import sg13g2_pycell_lib  # noqa: E402, F401
 
 DEVICES = {
     #  role        pcell     w      l     ng
-    "pulldown": ("nmosHV", 48.0,  0.45, 12),  # Xn_out, Xn_outn
+    "pulldown": ("nmosHV", 40.0,  0.45, 10),  # Xn_out, Xn_outn
     "pullup":   ("pmosHV",  6.0,  0.40,  2),  # Xp_out, Xp_outn
     "limiter":  ("pmosHV",  6.0,  0.40,  2),  # Xl_out, Xl_outn
 }
@@ -28,6 +28,14 @@ DEVICES = {
 # The keepers are a mirror pair, on either side of the centre line between the
 # pull-downs. ng = 1, so each keeper has one source and one drain strip.
 KEEPER = ("nmosHV", 0.3, 0.45, 1)  # Xk_out, Xk_outn
+
+# The two MIM capacitors differ in size. Each is centred on its mirror
+# position, and only its plate edges leave the mirror.
+CAPS = {
+    #  side  bottom   w = l
+    -1: ("inn_b", 1.9),  # Xc_out, top plate on out
+    1:  ("inp_b", 2.1),  # Xc_outn, top plate on out_n
+}
 
 # ------------------------------------------------------------------------------
 # Floorplan clearances
@@ -45,6 +53,12 @@ PAIR_GAP  = 0.80   # active gap at the centre line, pMOS
 KEEP_GAP  = 4.10   # active gap at the centre line, NMOS, holds the keepers
 STACK_GAP = 0.80   # active gap between pull-up and limiter
 MARGIN    = 0.60   # device extent to cell edge
+CAP_EDGE  = 3.25   # MIM centre to cell edge, room for the input stack
+CAP_RISE  = 0.55   # pull-down active to the larger bottom plate
+PLATE     = 0.60   # Metal5 beyond the MIM, MIM.c
+TOP_STRAP = 1.64   # TopMetal1 width, TM1.a
+LINK      = 0.70   # Metal5 link from plate to input stack
+PIN_STACK = 0.90   # input stack centre to cell edge
 GRID      = 0.005
 
 layout = db.Layout()
@@ -59,7 +73,8 @@ def layer(number, datatype=0):
 
 ACTIV, GATPOLY, CONT = layer(1), layer(5), layer(6)
 METAL1, VIA1, METAL2 = layer(8), layer(19), layer(10)
-METAL1_PIN, METAL2_PIN = layer(8, 2), layer(10, 2)
+METAL3, METAL5, TOP_METAL1 = layer(30), layer(67), layer(126)
+METAL1_PIN, METAL2_PIN, METAL3_PIN = layer(8, 2), layer(10, 2), layer(30, 2)
 NWELL, THICK_OX = layer(31), layer(44)
 
 
@@ -236,8 +251,9 @@ for side, (drain, gate) in ((-1, ("out", "inn")), (1, ("out_n", "inp"))):
 # ------------------------------------------------------------------------------
 # Cross-coupling
 # ------------------------------------------------------------------------------
-# The one departure from the mirror: out crosses on the lower track and out_n on
-# the upper one, each from its own riser to the far pull-up's gate stub.
+# Out crosses on the lower track and out_n on the upper one, each from its own
+# riser to the far pull-up's gate stub. Besides the capacitor sizes, this is
+# the one departure from the mirror.
 
 for side, track in ((-1, track_low), (1, track_high)):
     far = -side
@@ -263,6 +279,37 @@ for side, track in ((-1, track_high), (1, track_low)):
     keeper.gate_bar(below=False)
     rect(METAL1, gate_x - STUB / 2, nmos_top + 0.24, gate_x + STUB / 2, track + 0.15)
     via_column(gate_x, track - 0.1, track + 0.1)
+
+# ------------------------------------------------------------------------------
+# Neutralizing capacitors
+# ------------------------------------------------------------------------------
+# Each MIM sits in the empty corner above its own side's pull-down, beside the
+# pull-ups. Its input line stays on that side, several microns from the other
+# output, because coupling of an input to the wrong output works against the
+# neutralization. The top plate reaches the drain riser on TopMetal1, and the
+# bottom plate drops to a Metal3 pin just above the gate pin.
+
+largest = max(size for _, size in CAPS.values())
+cap_y = nmos_top + CAP_RISE + largest / 2 + PLATE
+cap_x = half - CAP_EDGE
+pin_y = cap_y - largest / 2 - PLATE + LINK / 2
+for side, (net, size) in CAPS.items():
+    x = side * cap_x
+    place(pcell("cmim", w=f"{size}u", l=f"{size}u"), x - size / 2, cap_y - size / 2)
+
+    # top plate over to the drain riser
+    stack = pcell("via_stack", b_layer="Metal2", t_layer="TopMetal1", vn_columns=2, vn_rows=2)
+    place(stack, riser_x[side], cap_y)
+    reach = x + side * TOP_STRAP / 2
+    rect(TOP_METAL1, riser_x[side] - side * TOP_STRAP / 2, cap_y - TOP_STRAP / 2, reach, cap_y + TOP_STRAP / 2)
+
+    # bottom plate out to the pin beside the gate pin
+    stack_x = side * (half - PIN_STACK)
+    place(pcell("via_stack", b_layer="Metal3", t_layer="Metal5", vn_columns=2, vn_rows=2), stack_x, pin_y)
+    rect(METAL5, x, pin_y - LINK / 2, stack_x + side * LINK / 2, pin_y + LINK / 2)
+    rect(METAL3, stack_x, pin_y - 0.15, side * half, pin_y + 0.15)
+    rect(METAL3_PIN, side * (half - 0.3), pin_y - 0.15, side * half, pin_y + 0.15)
+    top.shapes(METAL3_PIN).insert(db.DText(net, db.DTrans(snap(side * (half - 0.15)), snap(pin_y))))
 
 # ------------------------------------------------------------------------------
 # Supplies and wells

@@ -19,8 +19,8 @@ Vstim stim 0 PWL(0 0 1.98n 0 2.02n {vdd} 3.98n {vdd} 4.02n 0) r=0
 Xsrc stim ret vddl 0 data_source
 
 * device under test, loaded by the level shifter and its own load
-Xdut 0 test_en ret inp inn vddl 0 predriver
-Xls inp inn ls_p ls_n vddh 0 level_shifter
+Xdut 0 test_en ret inp inn inp_b inn_b vddl 0 predriver
+Xls inp inn inp_b inn_b ls_p ls_n vddh 0 level_shifter
 Xout ls_p ls_n pad vddh 0 output_stage
 Cload pad 0 1p
 

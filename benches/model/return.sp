@@ -19,9 +19,9 @@ ${pad_points}
 
 * devices under test and their loads
 Xret_a pad ret_a vddl 0 return_buffer
-Xpre_a 0 0 ret_a inp_a inn_a vddl 0 predriver
+Xpre_a 0 0 ret_a inp_a inn_a inpb_a innb_a vddl 0 predriver
 Xret_b pad ret_b vddl 0 return_buffer
-Xpre_b 0 0 ret_b inp_b inn_b vddl 0 predriver
+Xpre_b 0 0 ret_b inp_b inn_b inpb_b innb_b vddl 0 predriver
 Cextra ret_b 0 ${extra}
 
 .save pad ret_a ret_b
