@@ -38,19 +38,19 @@ def load_values(path):
     return values
 
 
-def source(figure):
+def source(figure, top=False):
     bench = figure.split(".")[0]
     if figure == "model.tpd_ps":
-        return "model fitted to extracted core"
+        return "model fitted to extracted blocks"
     if bench == "model":
-        return "model against extracted core"
+        return "model against extracted blocks"
     if bench == "logic":
         return "RTL"
     if bench == "flow":
         return "routed logic"
-    if bench in ("shifter", "stage"):
-        return "extracted cell"
-    return "extracted core"
+    if top:
+        return "extracted top" if bench == "supply" else "extracted cell"
+    return "extracted blocks"
 
 
 def number(value):
@@ -84,7 +84,7 @@ def simple_table(title, header, body):
     return lines
 
 
-def table(rows, values, title):
+def table(rows, values, title, top=False):
     header = ["Row", "Limit", "Unit"] + CORNERS + ["Worst point", "Source"]
     body = []
     for row in rows:
@@ -97,7 +97,7 @@ def table(rows, values, title):
             cells.append(number(worst(row, by_corner[corner])[1]) if by_corner[corner] else "")
         point = worst(row, found)[0] if found else "not measured"
         name = row["name"] + (" (stretch)" if row.get("stretch") else "")
-        body.append([name, limit(row), row.get("unit", "")] + cells + [point, source(row["figure"])])
+        body.append([name, limit(row), row.get("unit", "")] + cells + [point, source(row["figure"], top)])
     return simple_table(title, header, body)
 
 
@@ -141,7 +141,8 @@ def main(argv=None):
     lines += table([row for row in leeward if row["name"] not in locked], leeward_values,
                    "Own rows of the driver, worst of each corner")
     lines += [""]
-    lines += table(core, core_values, "Rows of the drawn core alone, worst of each corner")
+    lines += table(core, core_values, "Rows of each drawn block alone and of the whole top, worst of each corner",
+                   top=True)
     Path(arguments.out).write_text("\n".join(lines) + "\n")
     print(f"datasheet_tables.py: wrote {arguments.out}")
     return 0

@@ -344,3 +344,98 @@ draws its charge from rb after Xh_n has let go. A thin-oxide keeper of
 0.5 um held rb so hard that ret no longer fell at ss, 1.08 V, -20 C. An
 sg13_hv keeper of 0.8/0.45 um, gated by ret, keeps the dip under 0.19 V, and
 ret's fall delay there goes from 376 to 401 ps (edges bench, schematic).
+
+23. Final devices at the kit's pad-driver lengths
+-------------------------------------------------
+
+The final pMOS at 0.5 um and NMOS at 0.6 um (100 um and 48.5 um wide, the
+same W/L) were priced at ss_hot, 85 C, 3.0 V in a hand run of the supply
+bench's deck, with the package model, the other leaves extracted and the
+output stage as a schematic. The delay went from 1177 to 1219 ps, and to
+1229 ps with the last chain stages widened by 1.3 for the larger gates. With
+the drawn stage at 1132.6 ps (``signoff sim`` of the supply bench, commit
+4b14339), the longer devices would take about 1175 ps before the top wiring,
+against the 1150 ps target that leaves the first 50 ps of margin unspent. The
+final devices stay at 0.40 and 0.45 um, as the datasheet's operating
+conditions state.
+
+24. Decoupling and the package bench
+------------------------------------
+
+* 20 pF of ideal capacitance on VDDH gave 67 ps of duty-cycle distortion and
+  267 mV of bounce at tt, from the bond-wire resonance. The decoupling now
+  has series loss.
+* Sized for 1 nH, the damped decoupling resonated near the 1010 pattern's
+  500 MHz fundamental, because the loop is the VDDH wire and the ground wire
+  in series, 2 nH. With 35 pF on VDDH and 14 pF on VDDL, each near a damping
+  ratio of 0.7, a grid over C and R showed about 2 ps left to gain.
+* At rfmode=0 the kit's sg13_hv models are quasi-static, so a MOS capacitor's
+  channel resistance is not simulated, while the model puts a gate resistance
+  on each instance. A schematic written with ng would then simulate other
+  series resistance than the extracted layout, which has one instance per
+  finger. The damping comes from a separate triode NMOS, the capacitor
+  fingers are written with m, and their 5 um gates keep the unsimulated
+  channel part near 0.6 ohm.
+* 169 capacitor fingers came to about 11,900 um2. 156 were kept; 140 made
+  ss, -20 C, 3.6 V worse by about 10 ps.
+* With the data source on the board's rails, the chip's rails were tied to
+  the board only through the source's gates, and each din edge rang them at
+  about 20 GHz. The source and the ring load now sit on the chip's rails, and
+  din and pad are measured against the chip ground.
+* Droop measured from an average over 5 to 6 ns still held the ramp's
+  ringing. It is now taken against the board's VDDH, from 7 ns.
+
+25. Predriver and return buffer layout
+--------------------------------------
+
+* Predriver: the two pMOS of each NAND, 0.6 um apart, left their pSD 0.24 um
+  apart (pSD.b); one pSD shape now covers each pair. Two Via2 columns at a
+  0.40 um pitch broke V2.b and moved to 0.42 um. A first floorplan let the
+  loopback NAND overlap the loopback inverter, which the script's own guard
+  stopped.
+* Predriver: the drain strap of a fixed 1.0 um height would have shorted inp
+  to vddl in the planted driver-width fault, whose fingers are 0.5 um. The
+  strap is now capped at the device height less 0.2 um, which leaves the
+  normal drawing unchanged.
+* Return buffer: the thick-gate poly bar was first drawn over Xh_p, because
+  the row offset was added twice (Gat.c, Gat.f, Cnt.f). The NWell stopped
+  0.5 um past the ntap under thick oxide, where NW.e1 needs 0.62 um.
+* The extracted return buffer is faster than its schematic without wire
+  loads (297 against 331 ps on the fall at ss, 1.08 V, -20 C), because Magic
+  writes junction areas from the drawn diffusion, smaller than the model's
+  own estimate from w and ng.
+
+26. Top cell and decoupling layout
+----------------------------------
+
+* The first decoupling had 156 capacitor fingers of 10 um. Extracted, they
+  were 156 PSP instances in every bench of the driver, and a dcd run at tt
+  went from 9.3 to 21 s of simulation. 16 fingers of 97.5 um with the same
+  gate area take 13.3 s. The model's gate resistance grows with finger
+  width, 67.5 ohm for such a finger, so the 16 fingers add 4.2 ohm in series
+  and not the 2.2 ohm first estimated; the series device was widened from
+  250 to 487.5 um for the same damping.
+* Tuning the decoupling with ``--schematic`` gave 32 ps of duty-cycle
+  distortion at tt against 4.7 ps extracted, because every other block was
+  then a schematic too. It was tuned on a deck with the other leaves
+  extracted.
+* Decoupling: tie columns 0.20 um from the cell edge broke TGO.a; one Metal4
+  plate about 50 um wide broke Slt.c.M4 and became one plate per capacitor
+  group; supply stacks overhung the cell edge by 0.225 um.
+* Top: two-column via stacks on the predriver's 0.8 um Metal3 ground join
+  left Metal4 pads under M4.d's minimum area. Ground stacks along the whole
+  stage rail met the stage's own Via3 arrays (V3.b). A VDDH trunk from the
+  cell's bottom crossed out and not out_n and gave ls_p 0.27 fF more; the
+  trunk now starts at the shifter's VDDH strap. Moving out and out_n to
+  Metal5 added load under the TopMetal1 ground strap, so they stay on
+  Metal4. The decoupling's first supply feed, 1.6 um bands reached by one
+  stack each, crossed 20 to 25 squares and became TopMetal1 straps with
+  stacks every 2 um.
+* The shifter-to-stage wires are about 31 um each, because the stage takes
+  in_p and in_n at its outer ends. They add about 3 fF each and about 19 ps
+  at ss_hot, which takes the whole top to 1158 ps there with the package
+  model against the plan's 1150 ps target.
+* Moving the repeated kit helpers into one module first changed the GDS
+  bytes (not the geometry), because KLayout writes layer records in the order
+  the layers were created. Each script keeps its own layer list in the old
+  order, and every GDS stayed byte-identical.

@@ -1,9 +1,8 @@
 # ------------------------------------------------------------------------------
 # plot_layout.py   picture of a drawn cell for the README
 # ------------------------------------------------------------------------------
-# Generates doc/level_shifter.png and doc/output_stage.png:
-#   python3 doc/plot_layout.py build/layout/level_shifter.gds --out doc/level_shifter.png
-#   python3 doc/plot_layout.py build/layout/output_stage.gds --out doc/output_stage.png
+# Generates doc/level_shifter.png, doc/output_stage.png and doc/leeward_drive.png
+# (make datasheet).
 
 import argparse
 import os
@@ -16,12 +15,16 @@ from PIL import Image, PngImagePlugin
 # drawn layers only; implants, markers and PCell pins stay hidden
 SHOWN = ["1/0", "5/0", "8/0", "19/0", "10/0", "31/0"]
 
+# a whole driver shows its upper metals and MIM as well
+UPPER = ["30/0", "50/0", "67/0", "36/0", "126/0"]
+
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="render the top cell of a GDS file to a PNG")
     parser.add_argument("gds")
     parser.add_argument("--out", required=True)
     parser.add_argument("--width", type=int, default=900, help="pixels")
+    parser.add_argument("--upper", action="store_true", help="show Metal3 to TopMetal1 and the MIM")
     arguments = parser.parse_args(argv)
 
     properties = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
@@ -40,7 +43,7 @@ def main(argv=None):
     layers = view.begin_layers()
     while not layers.at_end():
         node = layers.current()
-        node.visible = f"{node.source_layer}/{node.source_datatype}" in SHOWN
+        node.visible = f"{node.source_layer}/{node.source_datatype}" in SHOWN + (UPPER if arguments.upper else [])
         layers.next()
 
     box = view.cellview(0).cell.dbbox().enlarged(0.5, 0.5)

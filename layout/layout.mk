@@ -1,8 +1,9 @@
 # ------------------------------------------------------------------------------
-# layout.mk   drawn core blocks and own rule measurement
+# layout.mk   drawn blocks, top cell and own rule measurement
 # ------------------------------------------------------------------------------
 
-LAYOUT_CELLS  ?= level_shifter output_stage
+LAYOUT_LEAVES ?= predriver level_shifter output_stage return_buffer decoupling
+LAYOUT_CELLS  ?= $(LAYOUT_LEAVES) leeward_drive
 LAYOUT_BUILD  ?= build/layout
 LAYOUT_PYTHON ?= python3
 
@@ -12,8 +13,11 @@ LAYOUT_GDS    := $(addprefix $(LAYOUT_BUILD)/,$(addsuffix .gds,$(LAYOUT_CELLS)))
 
 layout: $(LAYOUT_GDS)
 
-$(LAYOUT_BUILD)/%.gds: layout/%.py
+$(LAYOUT_BUILD)/%.gds: layout/%.py layout/kit.py
 	$(LAYOUT_PYTHON) $< $@
+
+# The top reads the leaf GDS files beside its own.
+$(LAYOUT_BUILD)/leeward_drive.gds: $(addprefix $(LAYOUT_BUILD)/,$(addsuffix .gds,$(LAYOUT_LEAVES)))
 
 # The script fails on a missing GDS, so no file rule is needed here.
 rules:

@@ -2,15 +2,7 @@
 # level_shifter.py   layout of the cross-coupled level shifter
 # ------------------------------------------------------------------------------
 
-import os
-import sys
-from pathlib import Path
-
-KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"
-sys.path[:0] = [str(KIT / "python"), str(KIT / "python" / "pycell4klayout-api" / "source" / "python")]
-
-import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402, F401
+from kit import Drawing, boxes, snap
 
 # ------------------------------------------------------------------------------
 # Device table
@@ -59,63 +51,15 @@ PLATE     = 0.60   # Metal5 beyond the MIM, MIM.c
 TOP_STRAP = 1.64   # TopMetal1 width, TM1.a
 LINK      = 0.70   # Metal5 link from plate to input stack
 PIN_STACK = 0.90   # input stack centre to cell edge
-GRID      = 0.005
 
-layout = db.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("level_shifter")
+draw = Drawing("level_shifter")
+rect, label, pcell, place, via_column = draw.rect, draw.label, draw.pcell, draw.place, draw.via_column
 
-
-def layer(number, datatype=0):
-    return layout.layer(number, datatype)
-
-
-ACTIV, GATPOLY, CONT = layer(1), layer(5), layer(6)
-METAL1, VIA1, METAL2 = layer(8), layer(19), layer(10)
-METAL3, METAL5, TOP_METAL1 = layer(30), layer(67), layer(126)
-METAL1_PIN, METAL2_PIN, METAL3_PIN = layer(8, 2), layer(10, 2), layer(30, 2)
-NWELL, THICK_OX = layer(31), layer(44)
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def rect(target, x0, y0, x1, y1):
-    top.shapes(target).insert(db.DBox(snap(min(x0, x1)), snap(y0), snap(max(x0, x1)), snap(y1)))
-
-
-def pcell(name, **params):
-    """Counts stay integers, which via_stack needs; sizes go as strings."""
-    values = {key: value if isinstance(value, int) else str(value) for key, value in params.items()}
-    cell = layout.create_cell(name, "SG13_dev", values)
-    if cell is None or cell.bbox().empty():
-        sys.exit(f"level_shifter.py: PCell {name} {values} was not drawn")
-    return cell
-
-
-def boxes(cell, target):
-    found = []
-    shapes = cell.begin_shapes_rec(target)
-    while not shapes.at_end():
-        found.append(shapes.shape().dbbox().transformed(shapes.dtrans()))
-        shapes.next()
-    return sorted(found, key=lambda box: (box.left, box.bottom))
-
-
-def place(cell, x, y):
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(snap(x), snap(y))))
-
-
-def via_column(x, y0, y1):
-    """Metal1 to Metal2 vias centred on x, as many as fit between y0 and y1."""
-    rows = max(1, int((y1 - y0 - 0.1 + 0.22) / 0.41))
-    stack = pcell("via_stack", b_layer="Metal1", t_layer="Metal2", vn_columns=1, vn_rows=rows)
-    if len(boxes(stack, VIA1)) != rows:
-        sys.exit(f"level_shifter.py: via_stack drew no {rows} vias")
-    place(stack, x, (y0 + y1) / 2)
-
+ACTIV, GATPOLY, CONT = draw.layers("Activ", "GatPoly", "Cont")
+METAL1, VIA1, METAL2 = draw.layers("Metal1", "Via1", "Metal2")
+METAL3, METAL5, TOP_METAL1 = draw.layers("Metal3", "Metal5", "TopMetal1")
+METAL1_PIN, METAL2_PIN, METAL3_PIN = draw.layers("Metal1.pin", "Metal2.pin", "Metal3.pin")
+NWELL, THICK_OX = draw.layers("NWell", "ThickGateOx")
 
 # ------------------------------------------------------------------------------
 # Devices
@@ -127,7 +71,7 @@ class Device:
         kind, width, length, fingers = DEVICES[role] if paired else KEEPER
         finger = round(width / fingers, 3)
         if (paired and fingers % 2) or finger < 0.3 or abs(finger * 100 - round(finger * 100)) > 1e-6:
-            sys.exit(f"level_shifter.py: {role} needs even ng (pairs) and fingers of at least 0.3 um on a 10 nm grid")
+            draw.fail(f"{role} needs even ng (pairs) and fingers of at least 0.3 um on a 10 nm grid")
         self.cell = pcell(kind, w=f"{width}u", l=f"{length}u", ng=fingers)
         self.active = max(boxes(self.cell, ACTIV), key=lambda box: box.area())
         self.strips = [box for box in boxes(self.cell, METAL1) if box.height() >= finger - 1e-6]
@@ -211,12 +155,10 @@ for side, (drain, gate) in ((-1, ("out", "inn")), (1, ("out_n", "inp"))):
     strap = (nmos_top - 0.1 - min(STRAP, pulldown.height - 0.2), nmos_top - 0.1)
     rect(METAL2, strips[1] - 0.1, strap[0], strips[-2] + 0.1, strap[1])
     strap_inner[side] = strips[-2] if side < 0 else strips[1]
-    rect(METAL2_PIN, strips[1] - 0.1, strap[0], strips[-2] + 0.1, strap[1])
-    top.shapes(METAL2_PIN).insert(db.DText(drain, db.DTrans(snap((strips[1] + strips[-2]) / 2), snap(sum(strap) / 2))))
+    label(METAL2_PIN, drain, strips[1] - 0.1, strap[0], strips[-2] + 0.1, strap[1])
     bar = pulldown.gate_bar(below=False)
     rect(METAL1, side * half, bar[0], side * (KEEP_GAP / 2 + pulldown.width / 2), bar[1])
-    rect(METAL1_PIN, side * half, bar[0], side * (half - 0.3), bar[1])
-    top.shapes(METAL1_PIN).insert(db.DText(gate, db.DTrans(snap(side * (half - 0.15)), snap(sum(bar) / 2))))
+    label(METAL1_PIN, gate, side * half, bar[0], side * (half - 0.3), bar[1])
 
     # pull-up, sources to vddh, drain to mid
     up = pullup.put(origin(pullup_inner, pullup), pmos_bottom)
@@ -308,8 +250,7 @@ for side, (net, size) in CAPS.items():
     place(pcell("via_stack", b_layer="Metal3", t_layer="Metal5", vn_columns=2, vn_rows=2), stack_x, pin_y)
     rect(METAL5, x, pin_y - LINK / 2, stack_x + side * LINK / 2, pin_y + LINK / 2)
     rect(METAL3, stack_x, pin_y - 0.15, side * half, pin_y + 0.15)
-    rect(METAL3_PIN, side * (half - 0.3), pin_y - 0.15, side * half, pin_y + 0.15)
-    top.shapes(METAL3_PIN).insert(db.DText(net, db.DTrans(snap(side * (half - 0.15)), snap(pin_y))))
+    label(METAL3_PIN, net, side * (half - 0.3), pin_y - 0.15, side * half, pin_y + 0.15)
 
 # ------------------------------------------------------------------------------
 # Supplies and wells
@@ -325,8 +266,7 @@ for bottom, name in ((0.0, "vss"), (vddh_bottom, "vddh")):
     columns = int((width - 0.8) / 0.82) + 1
     for column in range(columns):
         via_column((column - (columns - 1) / 2) * 0.82, bottom + 0.2, bottom + RAIL - 0.2)
-    rect(METAL2_PIN, -half, bottom, half, bottom + RAIL)
-    top.shapes(METAL2_PIN).insert(db.DText(name, db.DTrans(0, snap(bottom + RAIL / 2))))
+    label(METAL2_PIN, name, -half, bottom, half, bottom + RAIL)
 
 rect(NWELL, -half, nwell_bottom, half, cell_top)
 rect(THICK_OX, -half, 0, half, cell_top)
@@ -335,9 +275,4 @@ rect(THICK_OX, -half, 0, half, cell_top)
 # Output
 # ------------------------------------------------------------------------------
 
-out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/level_shifter.gds")
-out.parent.mkdir(parents=True, exist_ok=True)
-layout.cleanup()
-layout.write(str(out))
-box = top.dbbox()
-print(f"level_shifter: {box.width():.2f} x {box.height():.2f} um, {out}")
+draw.write()

@@ -3,15 +3,8 @@
 # ------------------------------------------------------------------------------
 
 import math
-import os
-import sys
-from pathlib import Path
 
-KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"
-sys.path[:0] = [str(KIT / "python"), str(KIT / "python" / "pycell4klayout-api" / "source" / "python")]
-
-import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402, F401
+from kit import Drawing, boxes, fit, snap
 
 # ------------------------------------------------------------------------------
 # Device table
@@ -73,63 +66,15 @@ NBL_GAP    = 1.60   # between the nBuLay of two NWell ties, NBL.b with a margin
 NBL_OVER   = 0.24   # nBuLay beyond an ntap1
 MARGIN     = 0.70   # device extent to cell edge, NW.e1 at the ring
 LANDING    = 0.15   # Metal2 area in a Metal1 to Metal3 stack, M2.d with a margin
-GRID       = 0.005
 
-layout = db.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("output_stage")
+draw = Drawing("output_stage")
+rect, label, pcell, place = draw.rect, draw.label, draw.pcell, draw.place
 
-
-def layer(number, datatype=0):
-    return layout.layer(number, datatype)
-
-
-ACTIV, GATPOLY, CONT = layer(1), layer(5), layer(6)
-METAL1, VIA1, METAL2 = layer(8), layer(19), layer(10)
-METAL3, METAL4 = layer(30), layer(50)
-METAL1_PIN, METAL3_PIN = layer(8, 2), layer(30, 2)
-NWELL, THICK_OX = layer(31), layer(44)
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def rect(target, x0, y0, x1, y1):
-    top.shapes(target).insert(db.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1))))
-
-
-def label(target, name, x0, y0, x1, y1):
-    rect(target, x0, y0, x1, y1)
-    top.shapes(target).insert(db.DText(name, db.DTrans(snap((x0 + x1) / 2), snap((y0 + y1) / 2))))
-
-
-def pcell(name, **params):
-    """Counts stay integers, which via_stack needs; sizes go as strings."""
-    values = {key: value if isinstance(value, int) else str(value) for key, value in params.items()}
-    cell = layout.create_cell(name, "SG13_dev", values)
-    if cell is None or cell.bbox().empty():
-        sys.exit(f"output_stage.py: PCell {name} {values} was not drawn")
-    return cell
-
-
-def boxes(cell, target):
-    found = []
-    shapes = cell.begin_shapes_rec(target)
-    while not shapes.at_end():
-        found.append(shapes.shape().dbbox().transformed(shapes.dtrans()))
-        shapes.next()
-    return sorted(found, key=lambda box: (box.left, box.bottom))
-
-
-def place(cell, x, y):
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(snap(x), snap(y))))
-
-
-def fit(length):
-    """Vias of 0.19 um at 0.41 um pitch that fit in a length."""
-    return max(1, int((length - 0.1 + 0.22) / 0.41))
+ACTIV, GATPOLY, CONT = draw.layers("Activ", "GatPoly", "Cont")
+METAL1, VIA1, METAL2 = draw.layers("Metal1", "Via1", "Metal2")
+METAL3, METAL4 = draw.layers("Metal3", "Metal4")
+METAL1_PIN, METAL3_PIN = draw.layers("Metal1.pin", "Metal3.pin")
+NWELL, THICK_OX = draw.layers("NWell", "ThickGateOx")
 
 
 def vias(bottom, top_layer, x0, y0, x1, y1, columns=None):
@@ -188,7 +133,7 @@ class Device:
         kind, width, length, total = DEVICES[name]
         finger = round(width / total, 3)
         if finger < 0.3 or abs(finger * 100 - round(finger * 100)) > 1e-6:
-            sys.exit(f"output_stage.py: {name} needs fingers of at least 0.3 um on a 10 nm grid")
+            draw.fail(f"{name} needs fingers of at least 0.3 um on a 10 nm grid")
         fingers = fingers or total
         self.name, self.fingers, self.finger = name, fingers, finger
         self.cell = pcell(kind, w=f"{round(finger * fingers, 3)}u", l=f"{length}u", ng=fingers)
@@ -236,7 +181,7 @@ def segments(name):
     """Even finger counts, as equal as they come, that add up to the device."""
     total, most = DEVICES[name][3], SEGMENT[name]
     if total % 2 or most % 2:
-        sys.exit(f"output_stage.py: {name} and its segments need an even ng")
+        draw.fail(f"{name} and its segments need an even ng")
     pairs = total // 2
     count = math.ceil(pairs / (most // 2))
     return [2 * (pairs // count + (index < pairs % count)) for index in range(count)]
@@ -254,7 +199,7 @@ nmos_height = max(device.height for name, device in chain_devices.items() if DEV
 pmos_height = max(device.height for name, device in chain_devices.items() if DEVICES[name][0] == "pmosHV")
 final_height = max(segment.height for parts in finals.values() for segment in parts)
 if min(segment.height for parts in finals.values() for segment in parts) < 2.0:
-    sys.exit("output_stage.py: final fingers under 2 um leave no room for the source and drain vias")
+    draw.fail("final fingers under 2 um leave no room for the source and drain vias")
 
 nmos_bottom  = RAIL + ROW_GAP
 nmos_top     = nmos_bottom + nmos_height
@@ -459,7 +404,7 @@ for device, (gate_left, gate_right) in ((p_last, p_gate), (n_last, n_gate)):
     centre = min(max((drains[0] + drains[-1]) / 2, gate_left + BAND / 2), gate_right - BAND / 2)
     middle = min(drains, key=lambda x: abs(x - centre))
     if not gate_left <= middle <= gate_right:
-        sys.exit(f"output_stage.py: no drain of {device.name} lies under the final gate bar")
+        draw.fail(f"no drain of {device.name} lies under the final gate bar")
     rect(METAL2, middle - BAND / 2, device.y + 0.1, middle + BAND / 2, final_bottom - 0.25)
     rect(METAL2, min(drains[0], middle - BAND / 2) - 0.1, device.y + 0.1,
          max(drains[-1], middle + BAND / 2) + 0.1, device.y + 0.1 + STRAP)
@@ -515,9 +460,4 @@ label(METAL3_PIN, "vss", 0, 0, cell_width, RAIL)
 # Output
 # ------------------------------------------------------------------------------
 
-out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/output_stage.gds")
-out.parent.mkdir(parents=True, exist_ok=True)
-layout.cleanup()
-layout.write(str(out))
-box = top.dbbox()
-print(f"output_stage: {box.width():.2f} x {box.height():.2f} um, {out}")
+draw.write()

@@ -2,15 +2,7 @@
 # predriver.py   layout of the data select and complementary drive
 # ------------------------------------------------------------------------------
 
-import os
-import sys
-from pathlib import Path
-
-KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"
-sys.path[:0] = [str(KIT / "python"), str(KIT / "python" / "pycell4klayout-api" / "source" / "python")]
-
-import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402, F401
+from kit import Drawing, boxes, fit, snap
 
 # ------------------------------------------------------------------------------
 # Device table
@@ -70,58 +62,14 @@ LANDING   = 0.50   # Metal2 pad height under a lone Metal1 to Metal3 via, M2.d
 LEFT      = 1.60   # cell edge to the first active, holds the vss join
 RIGHT     = 0.60   # output riser centre to cell edge
 JOIN      = 0.80   # vss join width, Metal3
-GRID      = 0.005
 
-layout = db.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("predriver")
+draw = Drawing("predriver")
+rect, label, pcell, place = draw.rect, draw.label, draw.pcell, draw.place
 
-
-def layer(number, datatype=0):
-    return layout.layer(number, datatype)
-
-
-ACTIV, GATPOLY, CONT = layer(1), layer(5), layer(6)
-METAL1, METAL2, METAL3 = layer(8), layer(10), layer(30)
-METAL2_PIN, METAL3_PIN = layer(10, 2), layer(30, 2)
-PSD, NWELL = layer(14), layer(31)
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def rect(target, x0, y0, x1, y1):
-    top.shapes(target).insert(db.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1))))
-
-
-def label(target, name, x0, y0, x1, y1):
-    rect(target, x0, y0, x1, y1)
-    top.shapes(target).insert(db.DText(name, db.DTrans(snap((x0 + x1) / 2), snap((y0 + y1) / 2))))
-
-
-def pcell(name, **params):
-    """Counts stay integers, which via_stack needs; sizes go as strings."""
-    values = {key: value if isinstance(value, int) else str(value) for key, value in params.items()}
-    cell = layout.create_cell(name, "SG13_dev", values)
-    if cell is None or cell.bbox().empty():
-        sys.exit(f"predriver.py: PCell {name} {values} was not drawn")
-    return cell
-
-
-def boxes(cell, target):
-    found = []
-    shapes = cell.begin_shapes_rec(target)
-    while not shapes.at_end():
-        found.append(shapes.shape().dbbox().transformed(shapes.dtrans()))
-        shapes.next()
-    return sorted(found, key=lambda box: (box.left, box.bottom))
-
-
-def fit(length):
-    """Vias of 0.19 um at 0.41 um pitch that fit in a length."""
-    return max(1, int((length - 0.1 + 0.22) / 0.41))
+ACTIV, GATPOLY, CONT = draw.layers("Activ", "GatPoly", "Cont")
+METAL1, METAL2, METAL3 = draw.layers("Metal1", "Metal2", "Metal3")
+METAL2_PIN, METAL3_PIN = draw.layers("Metal2.pin", "Metal3.pin")
+PSD, NWELL = draw.layers("pSD", "NWell")
 
 
 def vias(bottom, top_layer, x, y0, y1):
@@ -129,7 +77,7 @@ def vias(bottom, top_layer, x, y0, y1):
     rows = fit(abs(y1 - y0))
     stack = pcell("via_stack", b_layer=bottom, t_layer=top_layer, vn_columns=1, vn_rows=rows)
     y = (y0 + y1) / 2
-    top.insert(db.DCellInstArray(stack.cell_index(), db.DTrans(snap(x), snap(y))))
+    place(stack, x, y)
 
     # A stack of one or two vias has less Metal2 than M2.d's 0.144 um2, so its
     # Metal2 is drawn larger.
@@ -158,8 +106,7 @@ class Half:
 
     def place(self, cell, x, v):
         """Local origin at (x, v); the lower half takes the mirrored cell."""
-        trans = db.DTrans(0, self.side < 0, snap(x), snap(self.y(v)))
-        top.insert(db.DCellInstArray(cell.cell_index(), trans))
+        place(cell, x, self.y(v), mirror=self.side < 0)
 
     def via_column(self, x, v0, v1, top_layer="Metal2"):
         vias("Metal1", top_layer, x, self.y(v0), self.y(v1))
@@ -188,7 +135,7 @@ class Device:
         kind, width, length, fingers = DEVICES[name]
         finger = round(width / fingers, 3)
         if finger < 0.3 or abs(finger * 100 - round(finger * 100)) > 1e-6:
-            sys.exit(f"predriver.py: {name} needs fingers of at least 0.3 um on a 10 nm grid")
+            draw.fail(f"{name} needs fingers of at least 0.3 um on a 10 nm grid")
         self.name, self.nmos = name, kind == "nmos"
         self.cell = pcell(kind, w=f"{width}u", l=f"{length}u", ng=fingers)
         active = max(boxes(self.cell, ACTIV), key=lambda box: box.area())
@@ -501,7 +448,7 @@ label(METAL2_PIN, "ret", 0, LOWER.y(inner - TRACK / 2), 0.3, LOWER.y(inner + TRA
 b1 = n2_x - RISER_GAP - width_of["Xb_n1"]
 b2 = b1 - PAIR_GAP - width_of["Xb_n2"]
 if b2 < lb0 + width_of["Xlb_p"] + 0.8:
-    sys.exit("predriver.py: the loopback NAND overlaps the loopback inverter")
+    draw.fail("the loopback NAND overlaps the loopback inverter")
 xb_n2 = devices["Xb_n2"].put(LOWER, b2)
 xb_n1 = devices["Xb_n1"].put(LOWER, b1)
 xb_p2 = devices["Xb_p2"].put(LOWER, b2)
@@ -540,8 +487,7 @@ LOWER.rect(METAL3, lb_n_x - LINE / 2, inner - LINE / 2, lb_n_stub + LINE / 2, in
 # ------------------------------------------------------------------------------
 
 tap = snap(cell_width - 2 * TAP_INSET)
-top.insert(db.DCellInstArray(pcell("ntap1", w=f"{tap}u", l=f"{TAP}u").cell_index(),
-                             db.DTrans(snap(TAP_INSET), snap(-TAP / 2))))
+place(pcell("ntap1", w=f"{tap}u", l=f"{TAP}u"), TAP_INSET, -TAP / 2)
 ptap = pcell("ptap1", w=f"{tap}u", l=f"{TAP}u")
 columns = int((cell_width - 0.8) / 0.82) + 1
 for half in (UPPER, LOWER):
@@ -571,9 +517,4 @@ rect(NWELL, 0, -well_edge, cell_width, well_edge)
 # Output
 # ------------------------------------------------------------------------------
 
-out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/predriver.gds")
-out.parent.mkdir(parents=True, exist_ok=True)
-layout.cleanup()
-layout.write(str(out))
-box = top.dbbox()
-print(f"predriver: {box.width():.2f} x {box.height():.2f} um, {out}")
+draw.write()

@@ -2,15 +2,7 @@
 # return_buffer.py   layout of the pad return buffer
 # ------------------------------------------------------------------------------
 
-import os
-import sys
-from pathlib import Path
-
-KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"
-sys.path[:0] = [str(KIT / "python"), str(KIT / "python" / "pycell4klayout-api" / "source" / "python")]
-
-import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402, F401
+from kit import Drawing, boxes, snap
 
 # ------------------------------------------------------------------------------
 # Device table
@@ -42,70 +34,17 @@ TRACK     = 0.24   # rb track height, Metal1
 PIN       = 0.50   # pad strap width, Metal2
 PIN_GAP   = 0.40   # pad strap ends to the rails
 MARGIN    = 0.60   # thin-gate active to cell edge
-GRID      = 0.005
 
-layout = db.Layout()
-layout.dbu = 0.001
-layout.technology_name = "sg13g2"
-top = layout.create_cell("return_buffer")
+draw = Drawing("return_buffer")
+rect, label, pcell, place, via_column = draw.rect, draw.label, draw.pcell, draw.place, draw.via_column
 
-
-def layer(number, datatype=0):
-    return layout.layer(number, datatype)
-
-
-ACTIV, GATPOLY, CONT = layer(1), layer(5), layer(6)
-METAL1, VIA1, METAL2 = layer(8), layer(19), layer(10)
-METAL2_PIN = layer(10, 2)
-NWELL, THICK_OX = layer(31), layer(44)
-
-
-def snap(value):
-    return round(value / GRID) * GRID
-
-
-def rect(target, x0, y0, x1, y1):
-    top.shapes(target).insert(db.DBox(snap(min(x0, x1)), snap(min(y0, y1)), snap(max(x0, x1)), snap(max(y0, y1))))
-
-
-def label(target, name, x0, y0, x1, y1):
-    rect(target, x0, y0, x1, y1)
-    top.shapes(target).insert(db.DText(name, db.DTrans(snap((x0 + x1) / 2), snap((y0 + y1) / 2))))
+ACTIV, GATPOLY, CONT = draw.layers("Activ", "GatPoly", "Cont")
+METAL1, VIA1, METAL2 = draw.layers("Metal1", "Via1", "Metal2")
+METAL2_PIN, NWELL, THICK_OX = draw.layers("Metal2.pin", "NWell", "ThickGateOx")
 
 
 def contact(x, y):
     rect(CONT, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-
-
-def pcell(name, **params):
-    """Counts stay integers, which via_stack needs; sizes go as strings."""
-    values = {key: value if isinstance(value, int) else str(value) for key, value in params.items()}
-    cell = layout.create_cell(name, "SG13_dev", values)
-    if cell is None or cell.bbox().empty():
-        sys.exit(f"return_buffer.py: PCell {name} {values} was not drawn")
-    return cell
-
-
-def boxes(cell, target):
-    found = []
-    shapes = cell.begin_shapes_rec(target)
-    while not shapes.at_end():
-        found.append(shapes.shape().dbbox().transformed(shapes.dtrans()))
-        shapes.next()
-    return sorted(found, key=lambda box: (box.left, box.bottom))
-
-
-def place(cell, x, y):
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(snap(x), snap(y))))
-
-
-def via_column(x, y0, y1):
-    """Metal1 to Metal2 vias centred on x, as many as fit between y0 and y1."""
-    rows = max(1, int((y1 - y0 - 0.1 + 0.22) / 0.41))
-    stack = pcell("via_stack", b_layer="Metal1", t_layer="Metal2", vn_columns=1, vn_rows=rows)
-    if len(boxes(stack, VIA1)) != rows:
-        sys.exit(f"return_buffer.py: via_stack drew no {rows} vias")
-    place(stack, x, (y0 + y1) / 2)
 
 
 # ------------------------------------------------------------------------------
@@ -118,7 +57,7 @@ class Device:
         kind, width, length, fingers = DEVICES[name]
         finger = round(width / fingers, 3)
         if finger < 0.3 or abs(finger * 100 - round(finger * 100)) > 1e-6:
-            sys.exit(f"return_buffer.py: {name} needs fingers of at least 0.3 um on a 10 nm grid")
+            draw.fail(f"{name} needs fingers of at least 0.3 um on a 10 nm grid")
         self.cell = pcell(kind, w=f"{width}u", l=f"{length}u", ng=fingers)
         self.active = max(boxes(self.cell, ACTIV), key=lambda box: box.area())
         self.strips = [box for box in boxes(self.cell, METAL1) if box.height() >= finger - 1e-6]
@@ -151,13 +90,13 @@ lv_p_bottom = well_bottom + LV_WELL
 vddl_bottom = max(hv_p_bottom + hv_pmos.height, lv_p_bottom + lv_pmos.height) + ROW_GAP
 cell_top    = vddl_bottom + RAIL + 0.2
 if hv_n_bottom < RAIL + ROW_GAP or 2 * LV_WELL < TRACK + 2 * 0.18:
-    sys.exit("return_buffer.py: the rows do not fit around the well edge")
+    draw.fail("the rows do not fit around the well edge")
 
 # keeper under Xh_n, its gate contact 0.24 above the rail for M1.e
 keeper_gate   = RAIL + 0.24 + 0.12
 keeper_bottom = keeper_gate + 0.36
 if keeper_bottom + keeper.height + 0.36 > hv_n_bottom - 0.18:
-    sys.exit("return_buffer.py: the keeper does not fit under Xh_n")
+    draw.fail("the keeper does not fit under Xh_n")
 
 # the pmosHV PCell draws its NWell and thick oxide HV_WELL beyond the active
 hv_x        = HV_WELL
@@ -275,9 +214,4 @@ label(METAL2_PIN, "ret", cell_width - PIN, lv_nmos.y, cell_width, lv_pmos.top)
 # Output
 # ------------------------------------------------------------------------------
 
-out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/layout/return_buffer.gds")
-out.parent.mkdir(parents=True, exist_ok=True)
-layout.cleanup()
-layout.write(str(out))
-box = top.dbbox()
-print(f"return_buffer: {box.width():.2f} x {box.height():.2f} um, {out}")
+draw.write()
