@@ -89,7 +89,7 @@ datasheet:
 	$(PYTHON) doc/plot_eye.py build/signoff/leeward/spec/eye/$(EYE_WORST)/pad.txt --swing $(EYE_WORST_VDDH) --title "pad at $(EYE_WORST), $(RUN)" --out doc/eye_worst.png
 	$(PYTHON) doc/plot_layout.py build/layout/level_shifter.gds --out doc/level_shifter.png
 	$(PYTHON) doc/plot_layout.py build/layout/output_stage.gds --out doc/output_stage.png
-	$(PYTHON) doc/plot_layout.py build/layout/leeward_drive.gds --upper --out doc/leeward_drive.png
+	$(PYTHON) doc/plot_layout.py build/layout/leeward_drive.gds --upper --width 180 --out doc/leeward_drive.png
 
 # the corner of the narrowest PRBS7 eye in the last runs, and its VDDH
 EYE_WORST      ?= sf_cold

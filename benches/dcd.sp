@@ -25,7 +25,7 @@ Cload pad 0 1p
 .nodeset v(pad)={vddh} v(ret)={vdd} v(xdut.ls_p)={vddh} v(xdut.ls_n)=0
 Xret ret vcore 0 ring_load
 
-.tran 2p 12n
+.tran 2p 12n 0 5p
 
 * fifth cycle, pad falls first
 .meas tran tf4 when v(pad)={vddh/2} fall=4

@@ -44,7 +44,7 @@ Xctl ret test_en tester_clk rst_n start done pass
 + leeward_controller window_len=25 limit_lo=8 limit_hi=40
 
 .save din pad ret tester_clk start done pass c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15
-.tran 5p 470n
+.tran 5p 470n 0 20p
 
 .control
 run

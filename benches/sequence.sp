@@ -25,7 +25,7 @@ Xdut din test_en pad ret vddl vddh 0 leeward_drive
 Cload pad 0 1p
 Xret ret vddl 0 ring_load
 
-.tran 1n 22u uic
+.tran 5n 22u uic
 
 * ------------------------------------------------------------------------------
 * Measurements

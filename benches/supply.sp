@@ -34,7 +34,7 @@ Cload pad vssc 1p
 Xret ret vddl vssc ring_load
 
 .save v(din) v(pad) v(din_chip) v(pad_chip) v(vddh) v(vddl) v(vssc) i(Lpkg_h) i(Lpkg_l) i(Lpkg_g)
-.tran 2p 18n
+.tran 2p 18n 0 5p
 
 * ------------------------------------------------------------------------------
 * Supply figures

@@ -19,14 +19,19 @@ cycles.
 
 The data path has four transistor blocks, shown below. The predriver (sg13_lv,
 VDDL) selects din or the loopback through NAND gates and gives a complementary
-pair through a phase splitter. The level shifter (sg13_hv, VDDH) is
-cross-coupled, with a current-limiting pMOS in series with each cross-coupled pMOS,
-and a pair of small keepers holds its state when VDDL is absent. The output
+pair through a phase splitter, whose weak NMOS drivers let each shifter
+pull-down go slowly. The level shifter (sg13_hv, VDDH) is cross-coupled, with
+a current-limiting pMOS in series with each cross-coupled pMOS, a pair of
+small keepers that holds its state when VDDL is absent, and a small MIM
+capacitor from each output to the complement of its input, which cancels the
+kick of a rising input into the high output. The output
 stage is a split-gate sg13_hv driver: the final pMOS and NMOS have gate chains
 of their own, fed from the two shifter outputs, so each pad edge is started by
 a rising shifter output and both edges carry the same shifter delay. The
 output stage is break-before-make by timing. The return buffer is a thick-gate
-inverter on VDDL followed by a core inverter.
+inverter on VDDL, held by a small keeper, followed by a core inverter. A
+decoupling block of damped MOS and MIM capacitance sits between each supply
+and ground.
 
 ::
 
@@ -38,8 +43,9 @@ inverter on VDDL followed by a core inverter.
              v                            v
           [leeward_test]  ring/8 Gray counter, tester window, count, pass, done
 
-The level shifter and the output stage form the drawn core. The predriver,
-the return buffer and the controller are delivered as a netlist and RTL.
+All four blocks and the decoupling are drawn and assembled in the top cell
+``leeward_drive`` (section 7). The controller is delivered as RTL with its
+routed layout of the OpenROAD flow.
 
 2 Ports
 =======
@@ -75,6 +81,8 @@ din source                            sg13_lv inverter, 4 um NMOS and
                                       8 um pMOS, fed through 50 ohm
 Load on ret                           three flip-flop clock pins
                                       (about 8 fF)
+Package, each of VDDH, VDDL, ground   1 nH and 0.1 ohm in series
+Decoupling on chip                    in the IP, section 3.3
 ====================================  ===============================
 
 The figures hold for the din source above. With a 1 um and 2 um inverter
@@ -88,16 +96,20 @@ before the keepers). A weaker source is not covered.
 
 The SG13G2 Process Specification (sections 2.4 and 2.5) rates sg13_hv devices
 for 3.3 V of VGS at gate lengths of at least 0.6 um (NMOS) and 0.5 um (pMOS).
-The level shifter and the output stage use the minimum lengths (0.45 and
-0.40 um) with VDDH across them, because at the rated lengths the delay reached
-1704 ps at ss, 1.08 V, 3.0 V, 85 C against the 1200 ps limit (hand run of
-the edges deck on the schematic, before the keepers). The VDDH range
-itself reaches 3.6 V, above that rating. Over the corners and mismatch seeds
-the sg13_hv nodes swing up to 0.26 V above VDDH and 0.45 V below ground (the
-shifter outputs, coupled through the pull-downs' gate-drain capacitance), and
-the largest voltage across an sg13_hv device is 4.05 V at fs_hot, -20 C, VDDH
-3.6 V (dcd bench, CI run on a clean clone of commit 59aaeae). This is
+The level shifter and the output stage use 0.45 um NMOS and 0.40 um pMOS with
+VDDH across them. At the rated lengths the final devices alone, resized for
+the same drive, took the delay at ss, 1.08 V, 3.0 V, 85 C with the package
+model from 1177 to 1219 ps on the schematic (Design failures, section 23),
+which the delay ledger cannot carry. The VDDH range itself reaches 3.6 V, so
+at that end every sg13_hv device that holds VDDH, the decoupling's MOS
+capacitors included, sees 0.3 V above the rating at any length. This is
 listed as unmet in the pending list of the project.
+
+The coupling on top of the supply is bounded. No sg13_hv node leaves the
+rails by more than {{EXC}} V, and no two terminals of one sg13_hv device are
+more than VDDH + {{PEAK}} V apart, over every corner, end and seed of the dcd
+bench (own rows node_excursion and device_peak, at most 0.25 V, run of
+section 4).
 
 3.2 Power-up and power-down
 ---------------------------
@@ -122,6 +134,34 @@ of section 4. Before the keepers were added, VDDH drew 17.7 mA at tt with VDDL
 off and the pad sat at 1.26 V (sequence bench with a 10 ns VDDH ramp,
 ``signoff sim`` at tt).
 
+3.3 Package and decoupling
+--------------------------
+
+The supply figures assume 1 nH and 0.1 ohm in series with each of VDDH, VDDL
+and ground between the board and the chip, and the 1 pF load on the chip. The
+IP carries its own decoupling, given below. The two bond wires of the VDDH
+loop add up to 2 nH, which 35 pF would tune near the 500 MHz fundamental of
+a 1010 pattern, so each capacitor has a series triode NMOS whose channel
+resistance damps the loop.
+
+================  ====================================  =========================================
+Supply            Capacitance                           Series resistance
+================  ====================================  =========================================
+VDDH to ground    35 pF of sg13_hv MOS, 16 fingers of   about 6 ohm at 100 MHz, the series NMOS
+                  97.5 x 5 um                           and the capacitor gates
+VDDL to ground    14 pF of MIM above the VDDH array     about 17 ohm, a series NMOS gated from
+                                                        VDDH
+================  ====================================  =========================================
+
+The VDDH capacitance follows C >= L (I/dV)^2 with the 28 mA edge current at
+ff, -20 C, 3.6 V and the 150 mV droop limit, which gives 28 pF. The core
+configuration holds it to at least 28 pF at every corner (row
+decoupling_vddh). The supply bench runs the 1010 pattern through the package
+model and prints the VDDH droop, the ground bounce, the delay and the
+duty-cycle distortion (own rows of section 4). The decoupling leaks well
+under a nanoampere, because every capacitor is thick oxide or MIM, and the
+static rows carry it.
+
 4 Electrical characteristics
 ============================
 
@@ -142,15 +182,14 @@ ff_hot     ff       1.32 V  3.6 V   85 C
 fs_hot     fs       1.32 V  3.0 V   85 C
 =========  =======  ======  ======  =====
 
-In the Source column, *extracted core* means the level shifter and output
-stage extracted from their layout (capacitance only) with the predriver and
-return buffer as schematics with estimated wire loads, *extracted cell* one
-drawn cell alone, *model against extracted core* the Verilog-A model of
-section 6 compared with the extracted core at the same corner, *model fitted
-to extracted core* the model's own figure with its card fitted there, *RTL* the
-controller in Icarus and *routed logic* the controller after the OpenROAD
-flow. The sign-off tool itself labels the driver's rows as schematic,
-because two blocks stay schematic.
+In the Source column, *extracted blocks* means the four blocks and the
+decoupling each extracted from its layout (capacitance only), *extracted
+cell* one drawn block alone, *extracted top* the whole top cell extracted
+with the wiring between its blocks, *model against extracted blocks* the
+Verilog-A model of section 6 compared with the extracted blocks at the same
+corner, *model fitted to extracted blocks* the model's own figure with its
+card fitted there, *RTL* the controller in Icarus and *routed logic* the
+controller after the OpenROAD flow.
 
 .. include:: characteristics.rst
 
@@ -289,8 +328,8 @@ without VDDL.
 
 The model bench ``model`` runs the transistors of the driver at one corner
 and fits the model to them. Its block benches are listed below. The
-transistors are those of the sign-off netlist, so the level shifter and the
-output stage are the extracted core.
+transistors are those of the sign-off netlist, so every block is
+extracted.
 
 =========  ==========================================================  ========================================
 Deck       Circuit                                                     Parameters
@@ -359,23 +398,53 @@ The narrowest eye is at ss_hot, the corner of the slowest edges.
 7 Layout
 ========
 
-The level shifter and the output stage form the core, drawn by
-``layout/level_shifter.py`` and ``layout/output_stage.py`` from the kit's
-PCells. Both cells are DRC clean and match their schematics in LVS (run of
-section 4). The sizes and the project's own rule figures (``make rules`` on
-commit 3950704) are given below.
+Every block is drawn by a short script of its own from the kit's PCells, and
+``layout/leeward_drive.py`` places the four blocks and the decoupling in the
+top cell ``leeward_drive``, with the wires between them drawn point to point
+and the seven ports on metal at the cell's edge. Every cell is DRC clean and
+matches its schematic in LVS (run of section 4). The sizes and the project's
+own rule figures (``make rules`` on commit 1f418e4) are given below.
 
-=============  ================  ======================  ==========================
-Cell           Size              Farthest N+ from a tie  Wide-metal spacing errors
-=============  ================  ======================  ==========================
-level_shifter  25.82 x 14.81 um  4.9 um                  0
-output_stage   43.92 x 26.44 um  5.2 um                  0
-=============  ================  ======================  ==========================
+=============  =================  ==========  ======================  ==========================
+Cell           Size               Area        Farthest N+ from a tie  Wide-metal spacing errors
+=============  =================  ==========  ======================  ==========================
+predriver      18.18 x 28.90 um   525 um2     4.9 um                  0
+level_shifter  22.50 x 14.81 um   333 um2     4.9 um                  0
+output_stage   43.92 x 26.44 um   1161 um2    5.2 um                  0
+return_buffer  4.78 x 14.93 um    71 um2      3.9 um                  0
+decoupling     53.39 x 207.70 um  11089 um2   13.5 um                 0
+leeward_drive  53.44 x 272.43 um  14559 um2   13.5 um                 0
+=============  =================  ==========  ======================  ==========================
 
-The shifter is mirror-symmetric about its centre line, the keepers included.
-The final devices are split into segments of four (pMOS) and two (NMOS)
-fingers between tie strips, with a guard ring round each, and wide Metal3 and
-Metal4 plates carry VDDH, VSS and the pad.
+The whole driver takes 14,559 um2 against the plan's 16,000 um2, and the
+decoupling 11,089 um2 against 12,000 um2. The blocks are stacked along one
+vertical axis: predriver, level shifter, output stage, and the decoupling
+above the stage, with the return buffer beside the stage's pad plate. VDDH,
+VDDL and ground run up TopMetal2 trunks to their pins at the top edge, with
+TopMetal1 straps over each block's rails. din, test_en and ret leave at the
+bottom edge on Metal2, and pad at the right edge on Metal3. The port
+positions are listed below, in um from the cell's lower left corner.
 
+=========  =========  ==========================
+Port       Layer      Pin centre
+=========  =========  ==========================
+din        Metal2     (37.64, 0.15)
+test_en    Metal2     (22.44, 0.15)
+ret        Metal2     (23.14, 0.15)
+pad        Metal3     (53.29, 63.88)
+vss        TopMetal2  (2.29, 271.93)
+vddh       TopMetal2  (11.54, 271.93)
+vddl       TopMetal2  (30.04, 271.93)
+=========  =========  ==========================
+
+The shifter is mirror-symmetric about its centre line, the keepers and the
+neutralizing capacitors included (the two capacitors differ in size only).
+The predriver's inp and inn drivers are mirrored about its VDDL strap, and
+the top routes inp and inn as mirror images on the same layers. The final
+devices are split into segments of four (pMOS) and two (NMOS) fingers between
+tie strips, with a guard ring round each, and wide Metal3 and Metal4 plates
+carry VDDH, VSS and the pad.
+
+.. image:: leeward_drive.png
 .. image:: level_shifter.png
 .. image:: output_stage.png

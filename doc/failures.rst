@@ -439,3 +439,20 @@ conditions state.
   bytes (not the geometry), because KLayout writes layer records in the order
   the layers were created. Each script keeps its own layer list in the old
   order, and every GDS stayed byte-identical.
+
+27. CI run with every block drawn
+---------------------------------
+
+* The first CI run of the drawn driver (clean clone of commit 1f418e4) failed
+  the planted-fault check: two fault builds ran ``make -B`` of the layouts at
+  once, and the kit's PCell library, which writes each preprocessed module to
+  a fixed name in the temporary folder and deletes it, removed the other
+  build's file. ``layout/kit.py`` now gives each script a temporary folder of
+  its own for that import.
+* The same run took 21.5 min for the driver's rows alone. The decoupling and
+  the drawn predriver and return buffer made every run slower, and the dcd,
+  supply and sequence benches were held to a 2 ps or 1 ns time step. With a
+  5 ps (5 ns) step limit they run 2.5 to 4.5 times faster, and the figures
+  moved by at most 0.9 ps of delay, 0.12 ps of duty-cycle distortion and
+  3 mV of peak (hand runs at tt and ff_hot). The function bench's step limit
+  went from 5 to 20 ps, with the same decoded result at tt.

@@ -3,14 +3,25 @@
 # ------------------------------------------------------------------------------
 
 import os
+import shutil
 import sys
+import tempfile
 from pathlib import Path
 
 KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"
 sys.path[:0] = [str(KIT / "python"), str(KIT / "python" / "pycell4klayout-api" / "source" / "python")]
 
 import klayout.db as db  # noqa: E402
+
+# The kit's PCell library writes each preprocessed module to a fixed name in
+# the temporary folder and deletes it, so two layouts built at once (the fault
+# builds of the sign-off run in parallel) remove each other's files. Each
+# script gets a folder of its own for that import.
+_PRIVATE = tempfile.mkdtemp(prefix="leeward-kit-")
+tempfile.tempdir = _PRIVATE
 import sg13g2_pycell_lib  # noqa: E402, F401
+tempfile.tempdir = None
+shutil.rmtree(_PRIVATE, ignore_errors=True)
 
 GRID = 0.005
 

@@ -2,15 +2,10 @@
 # leeward_drive.py   top cell of the level-shifting output driver
 # ------------------------------------------------------------------------------
 
-import os
 import sys
 from pathlib import Path
 
-KIT = Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"
-sys.path[:0] = [str(KIT / "python"), str(KIT / "python" / "pycell4klayout-api" / "source" / "python")]
-
-import klayout.db as db  # noqa: E402
-import sg13g2_pycell_lib  # noqa: E402, F401
+from kit import db
 
 # ------------------------------------------------------------------------------
 # Floorplan clearances

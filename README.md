@@ -3,34 +3,42 @@
 Leeward-drive is a 1.2 V to 3.3 V level-shifting output driver on IHP SG13G2. It takes core-domain NRZ data at
 1 Gb/s and drives a capacitive modulator electrode of 1 pF rail to rail. A return buffer brings the pad back to the
 core domain, and in test mode the driver and return buffer close an inverting ring that a SystemVerilog controller
-counts.
+counts. Every block is drawn, and the top cell `leeward_drive` (53.44 x 272.43 um, 14,559 um2) carries its own supply
+decoupling.
+
+```
+ din ──────> [predriver] ──inp/inn, inp_b/inn_b──> [level_shifter] ──out──> [output_stage] ──┬──> pad (1 pF)
+ test_en ──┬─> sg13_lv, VDDL                        sg13_hv, VDDH   ──out_n─> split-gate      │
+           │        ^                                                         sg13_hv taper    v
+           │        └──────────────────────── ret <──── [return_buffer] <──────────────────────┘
+           │                                   │         hv inverter on VDDL, lv inverter
+           v                                   v
+        [leeward_test]  ring/8 Gray counter     [decoupling]  damped MOS on VDDH, MIM on VDDL
+```
+
+The specification's rows are summarised below, each as the worst over the five corners, both ends of temperature and
+VDDH and, where the row has mismatch, 10 fixed seeds, with every block extracted from its layout ({{RUN}}).
+
+{{SUMMARY}}
 
 ## 1 Design
 
 Four transistor blocks form the data path. The predriver (sg13_lv, VDDL) selects din or the loopback through NAND
-gates and gives a complementary pair through a phase splitter. The level shifter (sg13_hv, VDDH) is cross-coupled,
-with a current-limiting pMOS in series with each cross-coupled pMOS, and a pair of small keepers that holds its state
-when VDDL is absent. The output stage is a split-gate sg13_hv driver:
-the final pMOS and NMOS have gate chains of their own, fed from the two shifter outputs, so that each pad edge is
-started by a rising shifter output and both edges carry the same shifter delay. The return buffer is a thick-gate
-inverter on VDDL followed by a core inverter.
-
-```
- din ──────> [predriver] ──inp/inn──> [level_shifter] ──out──> [output_stage] ──┬──> pad (1 pF)
- test_en ──┬─> sg13_lv, VDDL          sg13_hv, VDDH   ──out_n─> split-gate      │
-           │        ^                                           sg13_hv taper    v
-           │        └───────────────── ret <──── [return_buffer] <──────────────┘
-           │                            │         hv inverter on VDDL, lv inverter
-           v                            v
-        [leeward_test]  ring/8 Gray counter, tester window, count, pass, done
-```
+gates and gives a complementary pair through a phase splitter. Its driver NMOS are weak, so a shifter pull-down lets go
+slowly and its channel charge leaves through its source rather than into the shifter output it held low. The level
+shifter (sg13_hv, VDDH) is cross-coupled, with a current-limiting pMOS in series with each cross-coupled pMOS, a pair
+of small keepers that holds its state when VDDL is absent, and a MIM capacitor of 7.0 or 5.7 fF from each output to the
+complement of its input (inp_b, inn_b, the splitter outputs), which cancels the kick of a rising input into the high
+output. The output stage is a split-gate sg13_hv driver: the final pMOS and NMOS have gate chains of their own, fed
+from the two shifter outputs, so that each pad edge is started by a rising shifter output and both edges carry the same
+shifter delay. The return buffer is a thick-gate inverter on VDDL, held by a small keeper while its pMOS turns on,
+followed by a core inverter. The decoupling puts 35 pF of sg13_hv MOS capacitance on VDDH and 14 pF of MIM on VDDL,
+each behind a triode NMOS whose channel resistance damps the bond-wire resonance.
 
 The output stage is break-before-make by timing. A pad edge is started by the rising shifter output, while the
 final device that must let go is turned off from the falling output, which comes first. Every device that turns a
 final device off is at full strength, and the first NMOS of the NMOS chain is small, so on a falling pad the final
-NMOS turns on only after the final pMOS gate is within 0.5 V of VDDH. The shortest time with both final gates under
-0.5 V of drive is 54 ps over every corner, supply and temperature end and mismatch seed, and VDDH gives 1.0 to 1.4 pC
-per pad fall (run of section 4).
+NMOS turns on only after the final pMOS gate is within 0.5 V of VDDH.
 
 The self-loading loop in `sizing/` gives the first cut of the gate chains from gm/ID and fT tables swept from the
 kit. The widths drawn were then set with the edges and dcd benches for break-before-make and equal edges, and each
@@ -38,19 +46,22 @@ device line keeps its loop width beside it. Each block is one hand-written subci
 `circuits/leeward_drive.spice` is the top that the benches include. The controller RTL is in `rtl/` and runs inside
 ngspice through d_cosim with Icarus.
 
-The level shifter and the output stage form the core, drawn by `layout/level_shifter.py` and `layout/output_stage.py`
-from the kit's PCells. The shifter is mirror-symmetric about its centre line with both halves' devices in the same
-orientation, the keepers included. The final devices are split into segments of four (pMOS) and two (NMOS) fingers between tie strips, with
-a guard ring round each, and wide Metal3 and Metal4 plates carry VDDH, VSS and the pad.
+Each block is drawn by a short script in `layout/` from the kit's PCells, with the kit helpers they share in
+`layout/kit.py`, and `layout/leeward_drive.py` places the four blocks and the decoupling along one axis, draws the
+wires between them point to point and labels the seven ports at the cell's edge. The shifter is mirror-symmetric
+about its centre line, and the predriver's inp and inn drivers are mirrored about its VDDL strap. The sizes and the
+project's own rule figures below are from `make layout` and `make rules` on commit 1f418e4.
 
-The sizes and the project's own rule figures below are from `make layout` and `make rules` on commit 3950704.
+| Cell          | Size              | Farthest N+ from a tie | Wide-metal spacing errors |
+|---------------|-------------------|------------------------|---------------------------|
+| predriver     | 18.18 x 28.90 um  | 4.9 um                 | 0                         |
+| level_shifter | 22.50 x 14.81 um  | 4.9 um                 | 0                         |
+| output_stage  | 43.92 x 26.44 um  | 5.2 um                 | 0                         |
+| return_buffer | 4.78 x 14.93 um   | 3.9 um                 | 0                         |
+| decoupling    | 53.39 x 207.70 um | 13.5 um                | 0                         |
+| leeward_drive | 53.44 x 272.43 um | 13.5 um                | 0                         |
 
-| Cell          | Size            | Farthest N+ from a tie | Wide-metal spacing errors |
-|---------------|-----------------|------------------------|---------------------------|
-| level_shifter | 25.82 x 14.81 um| 4.9 um                 | 0                         |
-| output_stage  | 43.92 x 26.44 um| 5.2 um                 | 0                         |
-
-![level shifter](doc/level_shifter.png) ![output stage](doc/output_stage.png)
+![whole driver](doc/leeward_drive.png)
 
 ## 2 Ports
 
@@ -78,14 +89,16 @@ VDDL should come up with or before VDDH. Without VDDL the keepers hold the shift
 so exactly one final device is on, no current flows from VDDH to ground and the pad rests at 0 V or at VDDH. The
 `sequence` bench holds this to the 2 uA static limit at every corner with mismatch (section 4).
 
+The supplies reach the chip through a package of 1 nH and 0.1 ohm in series with each of VDDH, VDDL and ground, and
+the supply bench holds droop, bounce, delay and duty-cycle distortion to their limits through it (section 4).
+
 The SG13G2 Process Specification (sections 2.4 and 2.5) rates sg13_hv devices for 3.3 V of VGS at gate lengths of at
-least 0.6 um (NMOS) and 0.5 um (pMOS). The level shifter and the output stage use the minimum lengths (0.45 and
-0.40 um) with VDDH across them, because at the rated lengths the delay reached 1704 ps at ss, 1.08 V, 3.0 V, 85 C (hand run on the schematic, before
-the keepers)
-against the 1200 ps limit. The VDDH range itself reaches 3.6 V, above that rating. Over the corners the sg13_hv
-nodes swing up to 0.26 V above VDDH and 0.45 V below ground (the shifter outputs, coupled through the pull-downs'
-gate-drain capacitance), and the largest voltage across an sg13_hv device is 4.05 V at fs_hot, -20 C, VDDH 3.6 V
-(dcd bench, run of section 4). This stays listed as unmet.
+least 0.6 um (NMOS) and 0.5 um (pMOS). The level shifter and the output stage use 0.45 um NMOS and 0.40 um pMOS with
+VDDH across them, because the final devices at the rated lengths took the delay at ss, 1.08 V, 3.0 V, 85 C with the
+package model from 1177 to 1219 ps on the schematic (Design failures, section 23). The VDDH range itself reaches
+3.6 V, above that rating at any length, and this stays listed as unmet. The coupling on top of VDDH is bounded: no
+sg13_hv node leaves the rails by more than {{EXC}} V, and no two terminals of one device are more than VDDH + {{PEAK}} V
+apart (own rows node_excursion and device_peak, at most 0.25 V, section 4).
 
 ## 4 Results
 
