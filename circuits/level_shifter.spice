@@ -28,8 +28,8 @@ Xl_outn out_n inp mid_n vddh sg13_hv_pmos w=6u l=0.40u ng=2 $ equal to the pull-
 Xl_out  out   inn mid   vddh sg13_hv_pmos w=6u l=0.40u ng=2 $ mirror of Xl_outn
 
 * neutralizing capacitors, top plate on the output
-Xc_outn out_n inp_b cap_cmim w=2.1u l=2.1u $ 7.0 fF, out_n carries the lighter chain input and kicks higher
-Xc_out  out   inn_b cap_cmim w=1.9u l=1.9u $ 5.7 fF, 0.21 V peak excess worst nominal; about 19 mV and 7 ps at ss_hot per fF
+Xc_outn out_n inp_b cap_cmim w=1.7u l=1.7u $ 4.6 fF, out_n carries the lighter chain input and kicks higher
+Xc_out  out   inn_b cap_cmim w=1.4u l=1.4u $ 3.2 fF, the shifter's 420 ps at ss_hot; 0.19 V peak excess worst nominal, extracted
 
 * keepers, a weak NMOS latch for a full-rail state without VDDL
 Xk_out  out   out_n vss vss sg13_hv_nmos w=0.3u l=0.45u ng=1 $ minimum width, it only outweighs leakage without VDDL; 22.4 ps worst skew with the pair

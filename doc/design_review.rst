@@ -344,7 +344,7 @@ project and was run; *waits* names the part that must be built first.
      - The neutralization had about 1 fF of margin, and its wiring was only
        in the top cell.
      - medium
-     - 7.0 and 5.7 fF capacitors, inp_b and inn_b routed beside their own
+     - 4.6 and 3.2 fF capacitors, inp_b and inn_b routed beside their own
        outputs in the shifter and the top, and the stress rows run on the
        extracted leaves.
      - The node_excursion and device_peak rows.

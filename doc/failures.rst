@@ -334,6 +334,12 @@ delay is the worse of tpLH and tpHL, 1166 ps before any change.
   ff_hot, fs_hot and tt: excursion at most 0.230 V and peak excess 0.247 V,
   both at ff, -20 C, 3.0 V before the capacitors were unequal; edges bench at
   ss_hot 1184 ps against 1167.5 ps before.
+* With every block drawn, the core configuration's shifter_tplh row read
+  427 ps at ss_hot, 85 C, 3.0 V against its 420 ps (``signoff run`` of the
+  core on commit 28cd550). Without the capacitors it read 394 ps. They went
+  to 4.6 and 3.2 fF, which gave 413 ps, and the worst extracted peak excess
+  at the stress corners rose from 0.168 to 0.190 V (hand runs of the dcd
+  deck that ``signoff sim`` writes, nominal).
 
 22. Return buffer input node under ground
 -----------------------------------------

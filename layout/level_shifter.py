@@ -25,8 +25,8 @@ KEEPER = ("nmosHV", 0.3, 0.45, 1)  # Xk_out, Xk_outn
 # position, and only its plate edges leave the mirror.
 CAPS = {
     #  side  bottom   w = l
-    -1: ("inn_b", 1.9),  # Xc_out, top plate on out
-    1:  ("inp_b", 2.1),  # Xc_outn, top plate on out_n
+    -1: ("inn_b", 1.4),  # Xc_out, top plate on out
+    1:  ("inp_b", 1.7),  # Xc_outn, top plate on out_n
 }
 
 # ------------------------------------------------------------------------------

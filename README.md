@@ -27,7 +27,7 @@ Four transistor blocks form the data path. The predriver (sg13_lv, VDDL) selects
 gates and gives a complementary pair through a phase splitter. Its driver NMOS are weak, so a shifter pull-down lets go
 slowly and its channel charge leaves through its source rather than into the shifter output it held low. The level
 shifter (sg13_hv, VDDH) is cross-coupled, with a current-limiting pMOS in series with each cross-coupled pMOS, a pair
-of small keepers that holds its state when VDDL is absent, and a MIM capacitor of 7.0 or 5.7 fF from each output to the
+of small keepers that holds its state when VDDL is absent, and a MIM capacitor of 4.6 or 3.2 fF from each output to the
 complement of its input (inp_b, inn_b, the splitter outputs), which cancels the kick of a rising input into the high
 output. The output stage is a split-gate sg13_hv driver: the final pMOS and NMOS have gate chains of their own, fed
 from the two shifter outputs, so that each pad edge is started by a rising shifter output and both edges carry the same
