@@ -67,8 +67,13 @@ vss        ground             common ground
 3 Operating conditions
 ======================
 
-The driver is specified over the ranges below. Every figure of section 4
-holds over all of them at once.
+The driver is specified over the ranges below. The figures of section 4 are
+taken at five corners and both ends of temperature and VDDH. The crossings of
+the ranges that no corner reaches, and the other end of VDDL at every corner,
+were run with the edges, ring, dcd, eye and static benches and the shifter and
+stage rows (crossings record, ``make crossings`` on commit 184a893). Every
+specification row held there, and the project's own skew row read 30.36 ps
+against its 30 ps at sf, 1.32 V, 3.6 V, 85 C with one seed of 40.
 
 ====================================  ===============================
 Condition                             Range
@@ -106,8 +111,8 @@ capacitors included, sees 0.3 V above the rating at any length. This is
 listed as unmet in the pending list of the project.
 
 The coupling on top of the supply is bounded. No sg13_hv node leaves the
-rails by more than {{EXC}} V, and no two terminals of one sg13_hv device are
-more than VDDH + {{PEAK}} V apart, over every corner, end and seed of the dcd
+rails by more than 0.21 V, and no two terminals of one sg13_hv device are
+more than VDDH + 0.21 V apart, over every corner, end and seed of the dcd
 bench (own rows node_excursion and device_peak, at most 0.25 V, run of
 section 4).
 
@@ -122,14 +127,14 @@ exactly one final device is on and no current flows from VDDH to ground. The
 pad then rests at 0 V or at VDDH, as leakage and mismatch decide while VDDH
 comes up, and it follows din once VDDL is up. When VDDL is removed while VDDH
 stays, the keepers hold the shifter's last state. The bench removes VDDL only
-with the pad low, where the pad stayed low and VDDH drew at most 4.3 nA. The
-state with the pad at VDDH and VDDL off is reached on power-up by 16 of the 50
-seeds, which drew at most 3.4 nA (run of section 4).
+with the pad low, where the pad stayed low and VDDH drew at most 4.1 nA. The
+state with the pad at VDDH and VDDL off is reached on power-up by 46 of the 50
+seeds, which drew at most 3.3 nA (run of section 4).
 
 The sequence bench ramps VDDH to its corner value over 10 us with VDDL at
 0 V, then brings VDDL up and down again with din low. The VDDH current with
 VDDL off is the own row vddh_current_vddl_off of section 4, at most 2 uA at
-every corner with 10 mismatch seeds, and 4.2 nA at most (ff_hot) in the run
+every corner with 10 mismatch seeds, and 4.0 nA at most (ff_hot) in the run
 of section 4. Before the keepers were added, VDDH drew 17.7 mA at tt with VDDL
 off and the pad sat at 1.26 V (sequence bench with a 10 ns VDDH ramp,
 ``signoff sim`` at tt).
@@ -167,7 +172,7 @@ static rows carry it.
 
 The tables below were written by ``doc/datasheet_tables.py`` from
 ``signoff run`` of both configurations in the CI run on a clean clone of
-commit 59aaeae on 2026-12-25. Both gave SIGNOFF PASS. Each
+commit 184a893 on 2026-12-26. Both gave SIGNOFF PASS. Each
 column is the worst value at that corner over both ends of temperature and
 VDDH and, where the row has mismatch, over 10 fixed seeds. The corners are
 given below.
@@ -243,21 +248,24 @@ done                out        1         result valid
 ==================  =========  ========  ===============================================
 
 The ring period at the corners, from the ring bench at each end of
-temperature, is about 2.1 ns at tt, 3.2 ns at its slowest (ss_hot, 85 C) and
-1.50 ns at its fastest (ff at 1.32 V, 3.6 V, -20 C, a crossing of the ranges),
-so a 255-cycle window of a 1 MHz tester holds up to about 21,300 counts.
+temperature, is 1.89 to 2.19 ns at tt, 3.06 ns at its slowest (ss_hot, 85 C)
+and 1.43 ns at its fastest (ff_hot at -20 C, with VDDL 1.32 V and VDDH 3.6 V),
+so a 255-cycle window of a 1 MHz tester holds up to about 22,300 counts (run
+of section 4).
 
 5.2 Verification of the controller
 ----------------------------------
 
 The logic bench ``benches/logic/logic_tb.sv`` runs the controller in Icarus
-against a behavioural ring at the ring bench's typical (2113.0 ps), slowest
-(3202.5 ps) and fastest (1495.3 ps) periods and duty cycles, and at the
+against a behavioural ring at the typical (2113.0 ps), slowest (3202.5 ps)
+and fastest (1495.3 ps) periods and duty cycles of an earlier ring bench run,
+before the blocks were drawn, and at the
 0.8 ns clock of the timing closure. Every measurement must give done exactly
 on time, a count within 1 of the ring edges in the window divided by 8, the
 right pass and no unknown output. The reset test ``benches/logic/reset_tb.sv``
 requires every output to be known at every sample after rst_n is asserted.
-The cases are grouped below.
+The drawn driver's ring, 1.43 to 3.06 ns, lies within the bench's ring rates
+of 1.25 GHz to 290 MHz. The cases are grouped below.
 
 ==========  ======================================================================
 Group       Cases
@@ -379,8 +387,10 @@ of section 3, and measures the pad eye from 20 ns on. The width is the
 unit interval less the spread of the pad's crossings of half VDDH, and the
 height the gap between the lowest high bit and the highest low bit at the eye
 centre, as a fraction of VDDH. The figures of
-``make eye-prbs15`` on commit 39c83aa on 2026-12-25, whose circuits are those
-of section 4, are given below. The run took 60 min.
+``make eye-prbs15`` on commit 39c83aa on 2026-12-25, with the core of that
+commit extracted and before the coupling cut and the drawn predriver, return
+buffer and decoupling, are given below. It was not rerun on the circuits of
+section 4. The run took 60 min.
 
 =========  ========  ==========
 Corner     Width     Height

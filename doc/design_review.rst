@@ -125,7 +125,7 @@ project and was run; *waits* names the part that must be built first.
      - high
      - The cause was DR-11. The stage is now break-before-make and the
        shifter's contention at 3.6 V is lower (48 um pull-downs, 6 um pMOS).
-     - The duty_cycle_distortion row, 200 runs on the extracted core.
+     - The duty_cycle_distortion row, 200 runs with every block extracted.
    * - DR-11
      - On a falling pad the final pMOS gate reached VDDH only as the pad fell,
        so both final devices conducted (2.3 pC of VDDH charge per fall at tt,
@@ -144,8 +144,8 @@ project and was run; *waits* names the part that must be built first.
      - The edge rows sweep both ends of VDDH and temperature. The worst point
        is now ss, 1.08 V, 3.0 V, 85 C. The 1100 ps schematic target is
        missed after three recorded attempts (failures, entry 11), and the
-       row is judged on the extracted core.
-     - The propagation_delay row at 20 points on the extracted core.
+       row is judged with every block extracted.
+     - The propagation_delay row at 20 points with every block extracted.
    * - DR-13
      - ls_p and ls_n swing about 0.25 V above VDDH and 0.45 V below ground,
        so sg13_hv devices see more than VDDH.
@@ -155,14 +155,15 @@ project and was run; *waits* names the part that must be built first.
        above the kit's 3.3 V VGS rating by construction of the supply range,
        so it is listed in the pending list with its figure and stated in the
        operating conditions.
-     - The dcd bench at every corner and seed (device_peak_v), 4.08 V worst
-       in the CI run of commit 371592f.
+     - Superseded by DR-17: the own rows node_excursion and device_peak of
+       the dcd bench, 0.207 V worst in the CI run on a clean clone of commit
+       184a893.
    * - DR-14
      - pad_edge_skew was 40.3 ps at sf, 1.08 V, 3.6 V, 85 C against 30 ps.
      - medium
      - DR-11. The row now takes the dcd bench's skew with the duty-cycle
        row's sweep and seeds.
-     - The pad_edge_skew row, 200 runs on the extracted core.
+     - The pad_edge_skew row, 200 runs with every block extracted.
    * - DR-15
      - Minimum-length sg13_hv devices switch the full VDDH, while the kit
        rates 3.3 V of VGS only from 0.6 um (NMOS) and 0.5 um (pMOS).
@@ -186,7 +187,7 @@ project and was run; *waits* names the part that must be built first.
        extract``), and the
        extracted core is faster than the schematic, whose junctions are
        estimated.
-     - The propagation_delay row on the extracted core.
+     - The propagation_delay row with every block extracted.
    * - R3-3
      - Duty-cycle distortion depends on the edge of the inverter that drives
        din. A reviewer's rebuild gave 64 ps at ss, 85 C with a 0.5/1 um
@@ -202,7 +203,7 @@ project and was run; *waits* names the part that must be built first.
      - Dead time was shown on the schematic only, and extra wiring on gp
        shortens it (60 to 28 ps in a reviewer's rebuild with 55 fF added).
      - medium
-     - The break_before_make row runs on the extracted core with the
+     - The break_before_make row runs with every block extracted with the
        duty-cycle row's 200 runs.
      - The break_before_make row.
    * - R3-5
@@ -283,7 +284,9 @@ project and was run; *waits* names the part that must be built first.
      - medium
      - ``make crossings`` runs the dcd bench with its seeds, the eye bench and
        the static bench at the other VDDL end of each corner.
-     - The crossings record, doc/crossings.rst.
+     - The crossings record, run on a clean clone of commit 184a893. Every
+       row held but pad_edge_skew, 30.36 ps at sf, 1.32 V, 3.6 V, 85 C with
+       one seed of 40, which is listed as pending.
    * - DR-21
      - The model is compared on the deck it was fitted on.
      - medium

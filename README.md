@@ -17,9 +17,23 @@ decoupling.
 ```
 
 The specification's rows are summarised below, each as the worst over the five corners, both ends of temperature and
-VDDH and, where the row has mismatch, 10 fixed seeds, with every block extracted from its layout ({{RUN}}).
+VDDH and, where the row has mismatch, 10 fixed seeds, with every block extracted from its layout (CI run on a clean clone of commit 184a893, SIGNOFF PASS for both configurations).
 
-{{SUMMARY}}
+| Row                                   | Limit            | tt     | Worst  | Worst point                     |
+|---------------------------------------|------------------|--------|--------|---------------------------------|
+| pad 20-80% rise into 1 pF             | at most 300 ps   | 174    | 213    | ss_hot, 85 C, 3.0 V             |
+| pad 80-20% fall into 1 pF             | at most 300 ps   | 160    | 181    | ss_hot, 85 C, 3.0 V             |
+| propagation delay                     | at most 1200 ps  | 857    | 1099   | ss_hot, 85 C, 3.0 V             |
+| duty-cycle distortion, 1010           | at most 60 ps    | 19.8   | 33.5   | sf_cold, 85 C, 3.6 V, seed 7    |
+| PRBS7 eye width at 1 Gb/s             | at least 0.85 UI | 0.986  | 0.975  | sf_cold                         |
+| PRBS7 eye height at 1 Gb/s            | at least 85%     | 99.95  | 99.44  | ss_hot                          |
+| static current, din low or high       | at most 2 uA     |        | 0.267  | ff_hot                          |
+| power, PRBS7 at 1 Gb/s                | at most 14 mW    | 5.02   |        | tt                              |
+| function and test-mode count          | 0 errors         | 0      | 0      | every corner                    |
+| ring cycles in 40 ns                  | at least 8       | 19     | 13     | ss_hot, 85 C                    |
+| ring period against loop delays       | at most 10%      | 0.88   | 1.07   | sf_cold, -20 C                  |
+| model delay against the transistors   | at most 15%      | 0.32   | 0.34   | sf_cold                         |
+| controller bench, reset, timing       | 0 failures, slack at least 0 | | 0.110 ns | hold, fast corner       |
 
 ## 1 Design
 
@@ -97,50 +111,59 @@ least 0.6 um (NMOS) and 0.5 um (pMOS). The level shifter and the output stage us
 VDDH across them, because the final devices at the rated lengths took the delay at ss, 1.08 V, 3.0 V, 85 C with the
 package model from 1177 to 1219 ps on the schematic (Design failures, section 23). The VDDH range itself reaches
 3.6 V, above that rating at any length, and this stays listed as unmet. The coupling on top of VDDH is bounded: no
-sg13_hv node leaves the rails by more than {{EXC}} V, and no two terminals of one device are more than VDDH + {{PEAK}} V
+sg13_hv node leaves the rails by more than 0.21 V, and no two terminals of one device are more than VDDH + 0.21 V
 apart (own rows node_excursion and device_peak, at most 0.25 V, section 4).
 
 ## 4 Results
 
-The figures below come from `signoff run signoff/leeward.toml` in the run of `.ci/run` on a clean clone of commit
-59aaeae on 2026-12-25 (SIGNOFF PASS; the whole of CI took 18 min 44 s on 8 cores), with the level shifter and the output stage extracted from their layout and the predriver
-and return buffer as schematics with estimated wire loads. Every edge, delay and duty-cycle figure is the worst of both
-ends of temperature and VDDH at each of the five corners, and the duty-cycle, skew and dead-time figures are the worst
-of 10 fixed-seed mismatch samples at each of those 20 points. The datasheet, `doc/datasheet.rst`, gives every row at
-every corner.
+The figures come from `signoff run` of both configurations in the run of `.ci/run` on a clean clone of commit 184a893
+on 2026-12-26 with an empty HOME. Both gave SIGNOFF PASS, and the whole of CI took 18 min 17 s on 8 cores. Every row of
+the driver runs with the four blocks and the decoupling each extracted from its layout. Every edge, delay and
+duty-cycle figure is the worst of both ends of temperature and VDDH at each of the five corners, and the figures with
+mismatch are the worst of 10 fixed seeds at each point. The specification's rows are in the table at the top, and the
+datasheet, `doc/datasheet.rst`, gives every row at every corner. The project's own rows are below.
 
-| Row                                  | Limit            | tt    | Worst  | Worst point                 |
-|--------------------------------------|------------------|-------|--------|-----------------------------|
-| pad 20-80% rise into 1 pF            | at most 300 ps   | 175   | 214    | ss_hot, 85 C, 3.0 V         |
-| pad 80-20% fall into 1 pF            | at most 300 ps   | 160   | 182    | ss_hot, 85 C, 3.0 V         |
-| propagation delay                    | at most 1200 ps  | 853   | 1101   | ss_hot, 85 C, 3.0 V         |
-| duty-cycle distortion, 1010          | at most 60 ps    | 14.2  | 29.4   | sf_cold, 85 C, 3.6 V        |
-| PRBS7 eye width at 1 Gb/s            | at least 0.85 UI | 0.995 | 0.982  | sf_cold                     |
-| PRBS7 eye height at 1 Gb/s           | at least 85%     | 99.95 | 99.38  | ss_hot                      |
-| static current, din low or high      | at most 2 uA     |       | 0.264  | ff_hot                      |
-| power, PRBS7 at 1 Gb/s               | at most 14 mW    | 5.07  |        | tt                          |
-| ring cycles in 40 ns                 | at least 8       | 18    | 12     | ss_hot, 85 C                |
-| ring period against loop delays      | at most 10%      | 0.83  | 1.04   | sf_cold, -20 C              |
-| model delay against the transistors  | at most 15%      | 0.34  | 0.36   | sf_cold                     |
-| VDDH current with VDDL off (own)     | at most 2 uA     | 0.0001| 0.0042 | ff_hot                      |
+| Own row                                        | Limit            | tt     | Worst  | Worst point                     |
+|------------------------------------------------|------------------|--------|--------|---------------------------------|
+| pad tpLH - tpHL, 10 seeds                      | at most 30 ps    | 19.0   | 27.2   | sf_cold, 85 C, 3.6 V, seed 7    |
+| break-before-make dead time, 10 seeds          | at least 10 ps   | 80.7   | 54.2   | sf_cold, -20 C, 3.6 V, seed 9   |
+| sg13_hv node beyond a rail, 10 seeds           | at most 0.25 V   | 0.173  | 0.207  | ss_hot, -20 C, 3.0 V, seed 5    |
+| voltage across an sg13_hv device less VDDH     | at most 0.25 V   | 0.173  | 0.207  | ss_hot, -20 C, 3.0 V, seed 5    |
+| VDDH droop through the package                 | at most 150 mV   | 75.3   | 88.1   | ff_hot, -20 C, 3.6 V            |
+| ground bounce through the package              | at most 100 mV   | 53.6   | 60.3   | ff_hot, -20 C, 3.6 V            |
+| delay through the package                      | at most 1200 ps  | 856    | 1111   | ss_hot, 85 C, 3.0 V             |
+| duty-cycle distortion through the package      | at most 60 ps    | 9.0    | 16.7   | sf_cold, -20 C, 3.6 V, seed 8   |
+| pad to ret, rise and fall                      | at most 500 ps   |        | 372    | ss_hot, -20 C, fall             |
+| VDDH current with VDDL off, 10 seeds           | at most 2 uA     | 0.0001 | 0.0040 | ff_hot                          |
+| fitted model's own delay                       | at most 1200 ps  | 735    | 1100   | ss_hot                          |
+
+The package duty-cycle row runs its seeds at each corner's worst end of the nominal sweep. The core configuration,
+`signoff/core.toml`, checks every drawn cell alone and the whole top (SIGNOFF PASS in the same run): DRC and LVS of
+the five blocks and the top, and the rows below, each at every corner and both ends of temperature and VDDH.
+
+| Block row                                      | Limit            | tt     | Worst  | Worst point                     |
+|------------------------------------------------|------------------|--------|--------|---------------------------------|
+| predriver, din to the rising one of inp, inn   | at most 240 ps   | 139    | 215    | ss_hot, 85 C, 3.0 V             |
+| level shifter tpLH into the stage              | at most 420 ps   | 304    | 413    | ss_hot, 85 C, 3.0 V             |
+| output stage rise into 1 pF                    | at most 300 ps   | 172    | 210    | ss_hot, 85 C, 3.0 V             |
+| return buffer, pad to ret                      | at most 500 ps   | 190    | 300    | ss_hot, -20 C, 3.6 V            |
+| decoupling on VDDH at 100 MHz                  | at least 28 pF   | 37.4   | 36.1   | ss_hot, 85 C, 3.0 V             |
+| whole top extracted, delay through the package | at most 1200 ps  | 875    | 1138   | ss_hot, 85 C, 3.0 V             |
 
 The tt column is the worst at tt over the points that the row runs there. The controller's logic bench and reset test
 gave 0 failures and 0 unknown outputs, and its routed layout met setup, hold, pulse width and recovery at the slow and
 fast standard-cell corners with a 0.8 ns ring clock and a 5 % derate (worst slack 0.110 ns, hold at the fast corner),
-with 0 routing violations. The core alone is checked by `signoff run signoff/core.toml` (SIGNOFF PASS in the same
-run): DRC and LVS of both cells, the shifter's tpLH into the
-extracted stage (at most 420 ps, 393 ps worst) and the stage's rise into 1 pF (at most 300 ps, 210 ps worst), and the
-planted layout fault caught by LVS. The driver's three planted faults (final pMOS width, predriver pMOS width, early
-window in the controller) each fail their row. The crossings of the ranges that no corner reaches are in
-`doc/crossings.rst`. The Verilog-A model, fitted at each corner, gave a PRBS15 eye at 1 Gb/s of at least 0.959 UI
-and 96.6 % (ss_hot, `make eye-prbs15` on commit 39c83aa), given for every corner in the datasheet.
+with 0 routing violations. The driver's three planted faults (final pMOS width, predriver pMOS width, early window in
+the controller) each fail their row, and the core's two (a shifter drain via and the top's ret wire left out) each
+fail LVS. The crossings of the ranges that no corner reaches, and the other end of VDDL at every corner, are in
+`doc/crossings.rst` (`make crossings` on a clean clone of commit 184a893). Every row held there but the own skew row,
+30.36 ps against 30 ps at sf, VDDL 1.32 V, VDDH 3.6 V, 85 C with one seed of 40, which is listed in `signoff/pending`. The Verilog-A model's PRBS15 eye (`make eye-prbs15`) was last run on commit 39c83aa, before the
+blocks were drawn, and was not rerun.
 
-On the schematic with estimated wire loads the delay at ss_hot, 85 C, 3.0 V is 1167.5 ps (`signoff sim` of the edges
-bench with `--schematic`, commit 8d54cd4), so the target of 1100 ps there, which was to leave 100 ps for extraction,
-is missed and listed. The extracted core gives 1101 ps at the same point. Its segments, predriver 244 ps, shifter
-400 ps and output stage 480 ps, each exceed their share of the delay budget (200, 350 and 450 ps), and at tt the
-same segments take 158, 251 and 346 ps against 120, 200 and 250 ps (edges bench, run above). Only the total is a limit
-of the specification, and it is met. Both misses are listed in `signoff/pending`.
+The whole top, extracted with the wiring between its blocks and the package model, takes 1138 ps at ss_hot, 85 C,
+3.0 V, within the plan's 1150 ps target and the 1200 ps limit. On the schematic the same point takes 1164 ps
+(`signoff sim` of the edges bench with `--schematic`, commit 184a893), so the old target of 1100 ps on the schematic,
+which was to leave 100 ps for extraction, is still missed and listed in `signoff/pending`.
 
 ![pad eye at tt](doc/eye_tt.png)
 
@@ -148,7 +171,8 @@ of the specification, and it is met. Both misses are listed in `signoff/pending`
 
 The project needs the sign-off command `signoff`, ngspice 45 with d_cosim, OpenVAF, Icarus Verilog, Yosys, OpenROAD
 with the OpenROAD flow scripts under `$FLOW_HOME`, KLayout, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and
-Python 3 with numpy, scipy, pytest and the klayout module (matplotlib for the datasheet's plots). The last line of
+Python 3 with numpy, scipy, pytest, matplotlib and the klayout module (`python3 -m pip install numpy scipy pytest
+matplotlib klayout`). `signoff` is the project's sign-off tool and is needed for `make check`. The last line of
 `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
 on the pending list.
 
@@ -156,9 +180,9 @@ The whole circuit at the typical corner, every bench of the driver, printing its
 
     make tt
 
-The tests, which build everything from source (device tables, controller, core layout, model), run the pytest
-suite, the project's own rule script on the drawn core and then `signoff run` on both configurations, the controller's
-logic bench and OpenROAD flow included:
+The tests, which build everything from source (device tables, controller, every layout, model), run the pytest
+suite, the project's own rule script on every drawn cell and then `signoff run` on both configurations, the
+controller's logic bench and OpenROAD flow included:
 
     make check
 
@@ -170,12 +194,12 @@ The other targets are listed below.
 | rtl           | builds the controller for co-simulation in ngspice                                         |
 | logic         | runs the controller's logic bench and reset test in Icarus                                 |
 | flow          | runs the controller through the OpenROAD flow and prints its timing figures                |
-| layout        | draws the core into `build/layout/`                                                        |
+| layout        | draws every block and the top cell into `build/layout/`                                    |
 | rules         | runs `layout/rules.py` (LU.b against 20 um, spacing beside wide metal), fails on a violation |
 | model         | compiles the Verilog-A model into `build/model/leeward_drive.osdi`                         |
 | eye-prbs15    | fits the model at each corner and prints its PRBS15 eye at 1 Gb/s (about an hour)          |
-| crossings     | runs the benches at the crossings of the operating ranges                                  |
-| datasheet     | writes the datasheet's tables and plots from the last `signoff run`, `RUN="..."` names it  |
+| crossings     | runs the benches at the crossings of the operating ranges and the other end of VDDL        |
+| datasheet     | after `make check`, writes the datasheet's tables and plots, `RUN="..."` names the run     |
 
 ## 6 Documents
 
