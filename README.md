@@ -157,8 +157,8 @@ with 0 routing violations. The driver's three planted faults (final pMOS width, 
 the controller) each fail their row, and the core's two (a shifter drain via and the top's ret wire left out) each
 fail LVS. The crossings of the ranges that no corner reaches, and the other end of VDDL at every corner, are in
 `doc/crossings.rst` (`make crossings` on a clean clone of commit 184a893). Every row held there but the own skew row,
-30.36 ps against 30 ps at sf, VDDL 1.32 V, VDDH 3.6 V, 85 C with one seed of 40, which is listed in `signoff/pending`. The Verilog-A model's PRBS15 eye (`make eye-prbs15`) was last run on commit 39c83aa, before the
-blocks were drawn, and was not rerun.
+30.36 ps against 30 ps at sf, VDDL 1.32 V, VDDH 3.6 V, 85 C with one seed of 40, which is listed in `signoff/pending`. The Verilog-A model's PRBS15 eye (`make eye-prbs15`) was run at every corner on commit 39c83aa, before
+the blocks were drawn. On commit 184a893 only tt was rerun, and gave 0.982 UI and 99.3 %.
 
 The whole top, extracted with the wiring between its blocks and the package model, takes 1138 ps at ss_hot, 85 C,
 3.0 V, within the plan's 1150 ps target and the 1200 ps limit. On the schematic the same point takes 1164 ps
