@@ -20,7 +20,7 @@
 .subckt decoupling vddh vddl vss
 
 * VDDH, 35 pF
-Xcap_h damp_h vddh damp_h vss sg13_hv_nmos w=97.5u  l=5u    ng=1  m=16 $ C >= L (I/dV)^2 = 34 pF for the 28 mA edge at ff, -20 C, 3.6 V
+Xcap_h damp_h vddh damp_h vss sg13_hv_nmos w=97.5u  l=5u    ng=1  m=16 $ C >= L (I/dV)^2 = 34.8 pF for the 28 mA edge at ff, -20 C, 3.6 V, 1 nH, 150 mV
 Xres_h damp_h vddh vss    vss sg13_hv_nmos w=487.5u l=0.45u ng=5       $ 2.8 ohm at tt, 6.7 ohm with the capacitor gates, near sqrt(L/C) for the 2 nH loop
 
 * VDDL, 14 pF

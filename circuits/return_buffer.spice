@@ -16,6 +16,6 @@ Xl_n ret rb vss  vss  sg13_lv_nmos w=3u l=0.13u ng=1 $ low trip point, so ret fa
 Xl_p ret rb vddl vddl sg13_lv_pmos w=1.5u l=0.13u ng=1 $ rb falls hard on a rising pad, so this side can be weak
 
 * keeper, holds rb low while Xh_p's channel forms on a falling pad
-Xk_rb rb ret vss vss sg13_hv_nmos w=0.8u l=0.45u ng=1 $ dip under 0.2 V at the cold corners, 25 ps on ret at ss, -20 C
+Xk_rb rb ret vss vss sg13_hv_nmos w=0.8u l=0.45u ng=1 $ dip under 0.2 V at the cold corners, 25 ps on ret at ss, -20 C, schematic
 
 .ends return_buffer

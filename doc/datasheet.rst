@@ -144,28 +144,32 @@ off and the pad sat at 1.26 V (sequence bench with a 10 ns VDDH ramp,
 
 The supply figures assume 1 nH and 0.1 ohm in series with each of VDDH, VDDL
 and ground between the board and the chip, and the 1 pF load on the chip. The
-IP carries its own decoupling, given below. The two bond wires of the VDDH
+IP carries its own decoupling. The two bond wires of the VDDH
 loop add up to 2 nH, which 35 pF would tune near the 500 MHz fundamental of
 a 1010 pattern, so each capacitor has a series triode NMOS whose channel
 resistance damps the loop.
 
-================  ====================================  =========================================
-Supply            Capacitance                           Series resistance
-================  ====================================  =========================================
-VDDH to ground    35 pF of sg13_hv MOS, 16 fingers of   about 6 ohm at 100 MHz, the series NMOS
-                  97.5 x 5 um                           and the capacitor gates
-VDDL to ground    14 pF of MIM above the VDDH array     about 17 ohm, a series NMOS gated from
-                                                        VDDH
-================  ====================================  =========================================
+The figures below are the decoupling bench of the core configuration at
+100 MHz, over every corner and both ends of temperature and VDDH, in the CI
+run on a clean clone of commit 184a893.
+
+================  ==================================  ===============  ===============
+Supply            Device                              Capacitance      Series loss
+================  ==================================  ===============  ===============
+VDDH to ground    sg13_hv MOS, 16 fingers of          36.1 to 39.3 pF  5.6 to 7.0 ohm
+                  97.5 x 5 um, series NMOS
+VDDL to ground    MIM above the VDDH array, series    12.9 to 15.8 pF  13.2 to 23.3 ohm
+                  NMOS gated from VDDH
+================  ==================================  ===============  ===============
 
 The VDDH capacitance follows C >= L (I/dV)^2 with the 28 mA edge current at
-ff, -20 C, 3.6 V and the 150 mV droop limit, which gives 28 pF. The core
-configuration holds it to at least 28 pF at every corner (row
+ff, -20 C, 3.6 V and the 150 mV droop limit, which gives 34.8 pF. The core
+configuration holds it to at least 34.8 pF at every corner (row
 decoupling_vddh). The supply bench runs the 1010 pattern through the package
 model and prints the VDDH droop, the ground bounce, the delay and the
-duty-cycle distortion (own rows of section 4). The decoupling leaks well
-under a nanoampere, because every capacitor is thick oxide or MIM, and the
-static rows carry it.
+duty-cycle distortion (own rows of section 4). The decoupling bench reads
+under 0.01 pA of leakage in the model at every point, because every
+capacitor is thick oxide or MIM, and the static rows carry it.
 
 4 Electrical characteristics
 ============================

@@ -329,7 +329,7 @@ delay is the worse of tpLH and tpHL, 1166 ps before any change.
   fall as inp and inn rise, 4 fF gave 0.22 V at 1174 ps.
 * A 2.4/0.3 um driver NMOS instead of 1.5/0.13 um has 3.7 times the gate area
   for mismatch. A 3/0.26 um one gave 0.25 V, too fast a fall.
-* Kept: 2.4/0.3 um driver NMOS, 40 um pull-downs, 7.0 and 5.7 fF MIM
+* Kept at first: 2.4/0.3 um driver NMOS, 40 um pull-downs, 7.0 and 5.7 fF MIM
   capacitors (out_n carries the lighter chain input). Schematic, with seeds at
   ff_hot, fs_hot and tt: excursion at most 0.230 V and peak excess 0.247 V,
   both at ff, -20 C, 3.0 V before the capacitors were unequal; edges bench at

@@ -74,6 +74,21 @@ def boxes(cell, target):
     return sorted(found, key=lambda box: (box.left, box.bottom))
 
 
+def finger_width(width, fingers):
+    """The finger width, or None where the PCells draw a broken device."""
+    finger = round(width / fingers, 3)
+    if finger < 0.3 or abs(finger * 100 - round(finger * 100)) > 1e-6:
+        return None
+    return finger
+
+
+def mos_shapes(cell, active, metal1, poly, finger):
+    """Active box, source and drain strips and gates of a MOS PCell, in its own frame."""
+    area = max(boxes(cell, active), key=lambda box: box.area())
+    strips = [box for box in boxes(cell, metal1) if box.height() >= finger - 1e-6]
+    return area, strips, boxes(cell, poly)
+
+
 # ------------------------------------------------------------------------------
 # Drawing
 # ------------------------------------------------------------------------------

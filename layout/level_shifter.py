@@ -2,7 +2,7 @@
 # level_shifter.py   layout of the cross-coupled level shifter
 # ------------------------------------------------------------------------------
 
-from kit import Drawing, boxes, snap
+from kit import Drawing, finger_width, mos_shapes, snap
 
 # ------------------------------------------------------------------------------
 # Device table
@@ -69,13 +69,11 @@ NWELL, THICK_OX = draw.layers("NWell", "ThickGateOx")
 class Device:
     def __init__(self, role, paired=True):
         kind, width, length, fingers = DEVICES[role] if paired else KEEPER
-        finger = round(width / fingers, 3)
-        if (paired and fingers % 2) or finger < 0.3 or abs(finger * 100 - round(finger * 100)) > 1e-6:
+        finger = finger_width(width, fingers)
+        if (paired and fingers % 2) or finger is None:
             draw.fail(f"{role} needs even ng (pairs) and fingers of at least 0.3 um on a 10 nm grid")
         self.cell = pcell(kind, w=f"{width}u", l=f"{length}u", ng=fingers)
-        self.active = max(boxes(self.cell, ACTIV), key=lambda box: box.area())
-        self.strips = [box for box in boxes(self.cell, METAL1) if box.height() >= finger - 1e-6]
-        self.gates = boxes(self.cell, GATPOLY)
+        self.active, self.strips, self.gates = mos_shapes(self.cell, ACTIV, METAL1, GATPOLY, finger)
         self.width = self.active.width()
         self.height = self.active.height()
 

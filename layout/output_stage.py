@@ -4,7 +4,7 @@
 
 import math
 
-from kit import Drawing, boxes, fit, snap
+from kit import Drawing, boxes, finger_width, fit, mos_shapes, snap
 
 # ------------------------------------------------------------------------------
 # Device table
@@ -131,15 +131,13 @@ PLAIN = Frame(0.0, 1)
 class Device:
     def __init__(self, name, fingers=None):
         kind, width, length, total = DEVICES[name]
-        finger = round(width / total, 3)
-        if finger < 0.3 or abs(finger * 100 - round(finger * 100)) > 1e-6:
+        finger = finger_width(width, total)
+        if finger is None:
             draw.fail(f"{name} needs fingers of at least 0.3 um on a 10 nm grid")
         fingers = fingers or total
         self.name, self.fingers, self.finger = name, fingers, finger
         self.cell = pcell(kind, w=f"{round(finger * fingers, 3)}u", l=f"{length}u", ng=fingers)
-        self.active = max(boxes(self.cell, ACTIV), key=lambda box: box.area())
-        self.strips = [box for box in boxes(self.cell, METAL1) if box.height() >= finger - 1e-6]
-        self.gates = boxes(self.cell, GATPOLY)
+        self.active, self.strips, self.gates = mos_shapes(self.cell, ACTIV, METAL1, GATPOLY, finger)
         self.width = self.active.width()
         self.height = self.active.height()
         self.gate_half = self.gates[0].width() / 2

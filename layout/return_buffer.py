@@ -2,7 +2,7 @@
 # return_buffer.py   layout of the pad return buffer
 # ------------------------------------------------------------------------------
 
-from kit import Drawing, boxes, snap
+from kit import Drawing, finger_width, mos_shapes, snap
 
 # ------------------------------------------------------------------------------
 # Device table
@@ -55,13 +55,11 @@ def contact(x, y):
 class Device:
     def __init__(self, name):
         kind, width, length, fingers = DEVICES[name]
-        finger = round(width / fingers, 3)
-        if finger < 0.3 or abs(finger * 100 - round(finger * 100)) > 1e-6:
+        finger = finger_width(width, fingers)
+        if finger is None:
             draw.fail(f"{name} needs fingers of at least 0.3 um on a 10 nm grid")
         self.cell = pcell(kind, w=f"{width}u", l=f"{length}u", ng=fingers)
-        self.active = max(boxes(self.cell, ACTIV), key=lambda box: box.area())
-        self.strips = [box for box in boxes(self.cell, METAL1) if box.height() >= finger - 1e-6]
-        self.gates = boxes(self.cell, GATPOLY)
+        self.active, self.strips, self.gates = mos_shapes(self.cell, ACTIV, METAL1, GATPOLY, finger)
         self.width = self.active.width()
         self.height = self.active.height()
 

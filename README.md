@@ -147,7 +147,7 @@ the five blocks and the top, and the rows below, each at every corner and both e
 | level shifter tpLH into the stage              | at most 420 ps   | 304    | 413    | ss_hot, 85 C, 3.0 V             |
 | output stage rise into 1 pF                    | at most 300 ps   | 172    | 210    | ss_hot, 85 C, 3.0 V             |
 | return buffer, pad to ret                      | at most 500 ps   | 190    | 300    | ss_hot, -20 C, 3.6 V            |
-| decoupling on VDDH at 100 MHz                  | at least 28 pF   | 37.4   | 36.1   | ss_hot, 85 C, 3.0 V             |
+| decoupling on VDDH at 100 MHz                  | at least 34.8 pF | 37.4   | 36.1   | ss_hot, 85 C, 3.0 V             |
 | whole top extracted, delay through the package | at most 1200 ps  | 875    | 1138   | ss_hot, 85 C, 3.0 V             |
 
 The tt column is the worst at tt over the points that the row runs there. The controller's logic bench and reset test
