@@ -439,8 +439,12 @@ conditions state.
   stacks every 2 um.
 * The shifter-to-stage wires are about 31 um each, because the stage takes
   in_p and in_n at its outer ends. They add about 3 fF each and about 19 ps
-  at ss_hot, which takes the whole top to 1158 ps there with the package
-  model against the plan's 1150 ps target.
+  at ss_hot, which took the whole top to 1158 ps there with the package
+  model against the plan's 1150 ps target (``signoff sim`` of the core's
+  supply bench on the tree of commit 1f418e4). With the smaller neutralizing
+  capacitors the CI run on a clean clone of commit 184a893 gives 1138 ps. The
+  wires are not shortened; moving the stage's inputs towards its centre
+  would.
 * Moving the repeated kit helpers into one module first changed the GDS
   bytes (not the geometry), because KLayout writes layer records in the order
   the layers were created. Each script keeps its own layer list in the old
