@@ -5,7 +5,7 @@
 PYTHON ?= python3
 CONFIG := signoff/leeward.toml
 CORE   := signoff/core.toml
-BENCHES_TT := edges dcd eye eye_fast ring function sequence model
+BENCHES_TT := edges dcd eye eye_fast eye_2g ring function sequence model
 
 .PHONY: all build test check tt signoff crossings flow datasheet clean
 

@@ -1,5 +1,5 @@
 * ------------------------------------------------------------------------------
-* eye.sp   PRBS7 eye at 1.5 Gb/s into 1 pF
+* eye_fast.sp   PRBS7 eye at 1.5 Gb/s into 1 pF
 * ------------------------------------------------------------------------------
 
 .param vdd=1.2 vddh=3.3

@@ -15,6 +15,7 @@ PATTERNS = {
     # name: (order, bit rate, bits)
     "prbs7_1g0": (7, 1.0e9, 2 * 127 + 8),
     "prbs7_1g5": (7, 1.5e9, 2 * 127 + 8),
+    "prbs7_2g0": (7, 2.0e9, 2 * 127 + 8),
 }
 
 

@@ -21,7 +21,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="plot an eye diagram from a wrdata file")
     parser.add_argument("file")
     parser.add_argument("--node", default="pad")
-    parser.add_argument("--ui", type=float, default=1e-9)
+    parser.add_argument("--pattern", default="prbs7_1g0", help="stimulus name in benches/patterns.py")
     parser.add_argument("--swing", type=float, default=3.3)
     parser.add_argument("--start", type=float, default=20e-9)
     parser.add_argument("--title", required=True, help="names the run that made the waveform")
@@ -30,21 +30,22 @@ def main(argv=None):
 
     wave = waveform.read(arguments.file)
     t, v = wave.time, wave[arguments.node]
-    found = eye.measure(t, v, arguments.ui, arguments.swing, arguments.start)
+    bits, ui = eye.pattern(arguments.pattern)
+    found = eye.measure(t, v, ui, arguments.swing, arguments.start, bits)
 
     # two UI around the mean crossing
-    grid = np.arange(arguments.start, t[-1] - 2 * arguments.ui, arguments.ui / 200)
+    grid = np.arange(arguments.start, t[-1] - 2 * ui, ui / 200)
     level = np.interp(grid, t, v)
-    phase = np.mod(grid - arguments.start - found.phase + arguments.ui / 2, arguments.ui)
-    cycle = np.floor((grid - arguments.start - found.phase + arguments.ui / 2) / arguments.ui)
+    phase = np.mod(grid - arguments.start - found.phase + ui / 2, ui)
+    cycle = np.floor((grid - arguments.start - found.phase + ui / 2) / ui)
 
     figure, axes = plot.subplots(figsize=(5, 3.2), dpi=100)
     for index in np.unique(cycle):
         chosen = cycle == index
         for shift in (0, 1):
-            axes.plot((phase[chosen] + shift * arguments.ui) * 1e12, level[chosen], color="tab:blue",
+            axes.plot((phase[chosen] + shift * ui) * 1e12, level[chosen], color="tab:blue",
                       linewidth=0.4, alpha=0.5)
-    axes.set_xlim(0, 2e12 * arguments.ui)
+    axes.set_xlim(0, 2e12 * ui)
     axes.set_xlabel("time, ps")
     axes.set_ylabel(f"v({arguments.node}), V")
     axes.set_title(f"{arguments.title}\nwidth {found.width_ui:.3f} UI, height {found.height_pct:.1f}%", fontsize=9)

@@ -86,7 +86,8 @@ def corner(name, out):
         raise ModelEyeError(f"{deck}: run stopped at {wave.time[-1]:g} s of {stop:g} s")
 
     vddh = supply(header, "vddh")
-    found = eye.measure(wave.time, wave["pad"], ui=UI, swing=vddh, start=START)
+    found = eye.measure(wave.time, wave["pad"], ui=UI, swing=vddh, start=START,
+                        bits=prbs(15, BITS))
     output.unlink()
     text = f"width_ui = {found.width_ui:.6f}\nheight_pct = {found.height_pct:.6f}\n"
     (Path(out) / f"{name}.txt").write_text(text)

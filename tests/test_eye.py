@@ -20,6 +20,7 @@ LEAD  = 2e-9
 START = 20e-9
 BITS  = prbs(7)
 ROOT  = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases"
 
 
 # ------------------------------------------------------------------------------
@@ -64,11 +65,14 @@ def write(path, t, v):
 # ------------------------------------------------------------------------------
 
 def test_clean_eye():
-    result = eye.measure(*nrz(BITS), UI, SWING, START)
+    result = eye.measure(*nrz(BITS), UI, SWING, START, BITS)
     assert result.width_ui == pytest.approx(1.0, abs=1e-9)
     assert result.height_pct == pytest.approx(100.0, abs=1e-9)
     assert result.phase == pytest.approx(RAMP / 2, abs=1e-15)
     assert result.crossings == len(edges(BITS))
+    assert result.latency == pytest.approx(LEAD + RAMP / 2, abs=1e-15)
+    assert result.wrong_bits == 0
+    assert result.bits == len(BITS) - 18
 
 
 @pytest.mark.parametrize("early_first", [True, False])
@@ -76,7 +80,7 @@ def test_jitter_both_orders(early_first):
     first, last = edges(BITS)[3], edges(BITS)[-3]
     early, late = (first, last) if early_first else (last, first)
     shifts = {early: -50e-12, late: 30e-12}
-    result = eye.measure(*nrz(BITS, shifts=shifts), UI, SWING, START)
+    result = eye.measure(*nrz(BITS, shifts=shifts), UI, SWING, START, BITS)
     assert result.width_ui == pytest.approx(0.92, abs=1e-6)
 
 
@@ -85,20 +89,21 @@ def test_duty_cycle_offset(edge):
     rising = {index for index in edges(BITS, 0) if BITS[index] == "1"}
     moved = rising if edge == "rise" else set(edges(BITS, 0)) - rising
     shifts = {index: 40e-12 for index in moved}
-    result = eye.measure(*nrz(BITS, shifts=shifts), UI, SWING, START)
+    result = eye.measure(*nrz(BITS, shifts=shifts), UI, SWING, START, BITS)
     assert result.width_ui == pytest.approx(0.96, abs=1e-6)
     assert result.height_pct == pytest.approx(100.0, abs=1e-9)
 
 
 def test_threshold_off_centre():
     # rise crosses 1.0 V 1.0/3.3 into its ramp, fall 2.3/3.3 into it
-    result = eye.measure(*nrz(BITS), UI, SWING, START, threshold=1.0)
+    result = eye.measure(*nrz(BITS), UI, SWING, START, BITS, threshold=1.0)
     assert result.width_ui == pytest.approx(1 - RAMP / UI * 1.3 / 3.3, abs=1e-6)
 
 
 def test_phase_follows_delay():
-    result = eye.measure(*nrz(BITS, lead=LEAD + 300e-12), UI, SWING, START)
+    result = eye.measure(*nrz(BITS, lead=LEAD + 300e-12), UI, SWING, START, BITS)
     assert result.phase == pytest.approx(300e-12 + RAMP / 2, abs=1e-15)
+    assert result.latency == pytest.approx(LEAD + 300e-12 + RAMP / 2, abs=1e-15)
     assert result.height_pct == pytest.approx(100.0, abs=1e-9)
 
 
@@ -106,14 +111,15 @@ def test_jitter_across_the_ui_boundary():
     # crossings at phase 0 so the jittered ones fold to either end of the UI
     first, last = edges(BITS)[3], edges(BITS)[-3]
     shifts = {first: -20e-12, last: 20e-12}
-    result = eye.measure(*nrz(BITS, lead=LEAD - RAMP / 2, shifts=shifts), UI, SWING, START)
+    result = eye.measure(*nrz(BITS, lead=LEAD - RAMP / 2, shifts=shifts), UI, SWING, START,
+                         BITS)
     assert result.width_ui == pytest.approx(0.96, abs=1e-6)
     assert min(result.phase, UI - result.phase) < 1e-12
 
 
 def test_start_up_skipped():
     shifts = {edges(BITS, 0)[1]: 300e-12}
-    result = eye.measure(*nrz(BITS, shifts=shifts), UI, SWING, START)
+    result = eye.measure(*nrz(BITS, shifts=shifts), UI, SWING, START, BITS)
     assert result.width_ui == pytest.approx(1.0, abs=1e-9)
 
 
@@ -130,10 +136,100 @@ def test_height_both_orders(high_first, high_level, low_level):
     levels = [SWING * int(bit) for bit in BITS]
     levels[high_bit] = high_level
     levels[low_bit] = low_level
-    result = eye.measure(*nrz(BITS, levels=levels), UI, SWING, START)
+    result = eye.measure(*nrz(BITS, levels=levels), UI, SWING, START, BITS)
     assert result.height_pct == pytest.approx(100 * (high_level - low_level) / SWING, abs=1e-6)
     assert result.high_min == pytest.approx(high_level)
     assert result.low_max == pytest.approx(low_level)
+
+
+# ------------------------------------------------------------------------------
+# Bits sent
+# ------------------------------------------------------------------------------
+# Bit 41 is a lone 1 and bit 42 a lone 0, both well after START.
+
+@pytest.mark.parametrize("bit, level", [(41, 0.0), (42, SWING)])
+def test_dropped_bit(bit, level):
+    levels = [SWING * int(value) for value in BITS]
+    levels[bit] = level
+    result = eye.measure(*nrz(BITS, levels=levels), UI, SWING, START, BITS)
+    assert result.wrong_bits == 1
+    assert result.latency == pytest.approx(LEAD + RAMP / 2, abs=1e-15)
+    assert result.height_pct == pytest.approx(-50.0, abs=1e-6)
+
+
+def test_wrong_bit_inside_the_opening():
+    # The lone 1 reaches 1.5 V, above every 0 but under the threshold.
+    levels = [SWING * int(value) for value in BITS]
+    levels[41] = 1.5
+    result = eye.measure(*nrz(BITS, levels=levels), UI, SWING, START, BITS)
+    assert result.wrong_bits == 1
+    assert result.height_pct == pytest.approx(100 * (1.5 - 1.65) / SWING, abs=1e-6)
+
+
+@pytest.mark.parametrize("deeper_first", [True, False])
+def test_two_wrong_bits_both_orders(deeper_first):
+    # lone 1s at bits 41 and 103, the lower one sets the height
+    levels = [SWING * int(value) for value in BITS]
+    levels[41], levels[103] = (0.4, 1.0) if deeper_first else (1.0, 0.4)
+    result = eye.measure(*nrz(BITS, levels=levels), UI, SWING, START, BITS)
+    assert result.wrong_bits == 2
+    assert result.high_min == pytest.approx(0.4)
+    assert result.height_pct == pytest.approx(100 * (0.4 - 1.65) / SWING, abs=1e-6)
+
+
+@pytest.mark.parametrize("one_first", [True, False])
+def test_wrong_one_and_zero_both_orders(one_first):
+    # a 1 at 1.2 V and a 0 at 2.4 V, so the ones end below the zeros
+    levels = [SWING * int(value) for value in BITS]
+    one, zero = (41, 102) if one_first else (103, 42)
+    levels[one], levels[zero] = 1.2, 2.4
+    result = eye.measure(*nrz(BITS, levels=levels), UI, SWING, START, BITS)
+    assert result.wrong_bits == 2
+    assert (result.high_min, result.low_max) == pytest.approx((1.2, 2.4))
+    assert result.height_pct == pytest.approx(100 * (1.2 - 2.4) / SWING, abs=1e-6)
+
+
+@pytest.mark.parametrize("delay", [0.0, 700e-12, 1.3e-9, 1.9e-9])
+def test_latency_over_whole_ui(delay):
+    result = eye.measure(*nrz(BITS, lead=LEAD + delay), UI, SWING, START, BITS)
+    assert result.latency == pytest.approx(LEAD + delay + RAMP / 2, abs=1e-15)
+    assert result.wrong_bits == 0
+
+
+def test_latency_beyond_the_bound():
+    t, v = nrz(BITS, lead=LEAD + 2.5e-9)
+    with pytest.raises(EyeError, match="no plausible alignment"):
+        eye.measure(t, v, UI, SWING, START, BITS)
+    result = eye.measure(t, v, UI, SWING, START, BITS, max_latency=6e-9)
+    assert result.latency == pytest.approx(LEAD + 2.5e-9 + RAMP / 2, abs=1e-15)
+    assert result.wrong_bits == 0
+
+
+@pytest.mark.parametrize("sent, message", [
+    ("".join("1" if bit == "0" else "0" for bit in BITS), "no plausible alignment"),
+    (prbs(15, 127), "no plausible alignment"),
+    ("01x" + BITS[3:], "pattern sent"),
+    ("", "pattern sent"),
+])
+def test_wrong_pattern(sent, message):
+    with pytest.raises(EyeError, match=message):
+        eye.measure(*nrz(BITS), UI, SWING, START, sent)
+
+
+def test_periodic_pattern_is_ambiguous():
+    # A period of 4 UI aligns as well at 2 and 6 UI of latency.
+    sent = "1100" * 32
+    t, v = nrz(sent)
+    assert eye.measure(t, v, UI, SWING, START, sent).wrong_bits == 0
+    with pytest.raises(EyeError, match="alignment ambiguous"):
+        eye.measure(t, v, UI, SWING, START, sent, max_latency=8e-9)
+
+
+def test_too_few_bits_compared():
+    t, v = nrz(BITS)
+    with pytest.raises(EyeError, match="fewer than 32 bits"):
+        eye.measure(t, v, UI, SWING, 100e-9, BITS)
+    assert eye.measure(t, v, UI, SWING, 90e-9, BITS).bits == 39
 
 
 # ------------------------------------------------------------------------------
@@ -141,10 +237,11 @@ def test_height_both_orders(high_first, high_level, low_level):
 # ------------------------------------------------------------------------------
 
 def test_too_few_crossings():
-    t, v = nrz("0101010101")
-    with pytest.raises(EyeError, match="need at least 16"):
-        eye.measure(t, v, UI, SWING, 1e-9)
-    assert eye.measure(t, v, UI, SWING, 1e-9, min_crossings=8).width_ui == pytest.approx(1.0)
+    t, v = nrz(BITS)
+    count = len(edges(BITS))
+    with pytest.raises(EyeError, match=f"need at least {count + 1}"):
+        eye.measure(t, v, UI, SWING, START, BITS, min_crossings=count + 1)
+    assert eye.measure(t, v, UI, SWING, START, BITS, min_crossings=count).crossings == count
 
 
 @pytest.mark.parametrize("arguments", [
@@ -152,16 +249,18 @@ def test_too_few_crossings():
     dict(ui=UI, swing=-1.0, start=START),
     dict(ui=UI, swing=SWING, start=1.0),
     dict(ui=UI, swing=SWING, start=START, min_crossings=0),
+    dict(ui=UI, swing=SWING, start=START, max_latency=0.0),
+    dict(ui=UI, swing=SWING, start=START, max_latency=20e-12),
 ])
 def test_bad_arguments(arguments):
     with pytest.raises(EyeError):
-        eye.measure(*nrz(BITS), **arguments)
+        eye.measure(*nrz(BITS), bits=BITS, **arguments)
 
 
 def test_stuck_output():
     t, v = nrz(BITS)
     with pytest.raises(EyeError):
-        eye.measure(t, np.zeros_like(v), UI, SWING, START)
+        eye.measure(t, np.zeros_like(v), UI, SWING, START, BITS)
 
 
 # ------------------------------------------------------------------------------
@@ -179,20 +278,40 @@ def figures(text):
     return {name: float(value) for name, value in pairs}
 
 
+# The synthetic records carry the first 127 bits of prbs7_1g0.
+
 def test_cli(tmp_path, capsys, monkeypatch):
     path = tmp_path / "eye.txt"
     shifts = {edges(BITS)[5]: 25e-12}
     write(path, *nrz(BITS, shifts=shifts))
     monkeypatch.setenv("SIGNOFF_VDDH", "3.3")
     for swing in ("3.3", "env:SIGNOFF_VDDH"):
-        code, out, err = run(capsys, path, "--node", "pad", "--ui", UI,
+        code, out, err = run(capsys, path, "--node", "pad", "--pattern", "prbs7_1g0", "--ui", UI,
                              "--swing", swing, "--start", START)
         assert code == 0, err
-        assert figures(out) == pytest.approx({"width_ui": 0.975, "height_pct": 100.0}, abs=1e-5)
+        found = figures(out)
+        assert found.pop("latency_ps") == pytest.approx(2050 + 25 / len(edges(BITS)), abs=0.06)
+        assert found == pytest.approx({"width_ui": 0.975, "height_pct": 100.0, "wrong_bits": 0},
+                                      abs=1e-5)
+
+
+def test_cli_dropped_bit(tmp_path, capsys):
+    path = tmp_path / "eye.txt"
+    levels = [SWING * int(value) for value in BITS]
+    levels[41] = 0.0
+    write(path, *nrz(BITS, levels=levels))
+    code, out, err = run(capsys, path, "--node", "pad", "--pattern", "prbs7_1g0", "--ui", UI,
+                         "--swing", "3.3", "--start", START)
+    assert code == 0, err
+    assert figures(out)["wrong_bits"] == 1
+    assert figures(out)["height_pct"] == pytest.approx(-50.0, abs=1e-5)
 
 
 @pytest.mark.parametrize("change, message", [
     ({"file": "absent.txt"}, "no such file"),
+    ({"--pattern": "prbs9_1g0"}, "no pattern 'prbs9_1g0'"),
+    ({"--pattern": "prbs7_1g5"}, "differs from the 6.66667e-10 s of pattern prbs7_1g5"),
+    ({"--max-latency": "1e-9"}, "no plausible alignment"),
     ({"--node": "ret"}, "no column 'ret'"),
     ({"--swing": "env:LEEWARD_UNSET"}, "LEEWARD_UNSET is not set"),
     ({"--swing": "3.3V"}, "not a number"),
@@ -203,7 +322,8 @@ def test_cli(tmp_path, capsys, monkeypatch):
 def test_cli_fails(tmp_path, capsys, monkeypatch, change, message):
     monkeypatch.delenv("LEEWARD_UNSET", raising=False)
     write(tmp_path / "eye.txt", *nrz(BITS))
-    options = {"file": "eye.txt", "--node": "pad", "--ui": UI, "--swing": "3.3", "--start": START}
+    options = {"file": "eye.txt", "--node": "pad", "--pattern": "prbs7_1g0", "--ui": UI,
+               "--swing": "3.3", "--start": START}
     options.update(change)
     path = tmp_path / options.pop("file")
     code, out, err = run(capsys, path, *[item for pair in options.items() for item in pair])
@@ -217,7 +337,8 @@ def test_cli_garbled(tmp_path, capsys):
     lines = path.read_text().splitlines()
     lines[500] = lines[500][:12]
     path.write_text("\n".join(lines) + "\n")
-    code, out, err = run(capsys, path, "--node", "pad", "--ui", UI, "--swing", 3.3, "--start", START)
+    code, out, err = run(capsys, path, "--node", "pad", "--pattern", "prbs7_1g0", "--ui", UI,
+                         "--swing", 3.3, "--start", START)
     assert code == 1 and out == "" and ":501: 1 fields" in err
 
 
@@ -225,10 +346,42 @@ def test_module_entry(tmp_path):
     path = tmp_path / "eye.txt"
     write(path, *nrz(BITS))
     command = [sys.executable, "-m", "leeward.eye", str(path), "--node", "pad",
-               "--ui", "1e-9", "--swing", "3.3", "--start", "20e-9"]
+               "--pattern", "prbs7_1g0", "--ui", "1e-9", "--swing", "3.3", "--start", "20e-9"]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert done.returncode == 0, done.stderr
-    assert figures(done.stdout) == pytest.approx({"width_ui": 1.0, "height_pct": 100.0})
+    assert figures(done.stdout) == pytest.approx({"width_ui": 1.0, "height_pct": 100.0,
+                                                  "wrong_bits": 0, "latency_ps": 2050.0})
     done = subprocess.run(command[:3] + [str(tmp_path / "absent.txt")] + command[4:],
                           cwd=ROOT, capture_output=True, text=True, timeout=60)
     assert done.returncode != 0 and done.stdout == ""
+
+
+# ------------------------------------------------------------------------------
+# Pattern sent
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name, ui", [("prbs7_1g0", 1e-9), ("prbs7_1g5", 1 / 1.5e9),
+                                      ("prbs7_2g0", 0.5e-9)])
+def test_pattern_of_the_bench(name, ui):
+    bits, found = eye.pattern(name)
+    assert bits == prbs(7, 2 * 127 + 8)
+    assert found == pytest.approx(ui, rel=1e-12)
+
+
+@pytest.mark.parametrize("damage, message", [
+    ("stale", "stale include"),
+    ("no include", "prbs7_1g0.inc: no such file"),
+    ("no script", "patterns.py: no such file"),
+])
+def test_pattern_fails(tmp_path, damage, message):
+    for name in ("patterns.py", "prbs7_1g0.inc"):
+        (tmp_path / name).write_text((ROOT / "benches" / name).read_text())
+    if damage == "stale":
+        include = tmp_path / "prbs7_1g0.inc"
+        include.write_text(include.read_text().replace("+ 6980.0p 0", "+ 6990.0p 0"))
+    elif damage == "no include":
+        (tmp_path / "prbs7_1g0.inc").unlink()
+    else:
+        (tmp_path / "patterns.py").unlink()
+    with pytest.raises(EyeError, match=message):
+        eye.pattern("prbs7_1g0", benches=tmp_path)

@@ -29,7 +29,8 @@ def test_committed_includes_are_current():
     assert done.returncode == 0, done.stderr
 
 
-@pytest.mark.parametrize("name, ui", [("prbs7_1g0", 1e-9), ("prbs7_1g5", 1 / 1.5e9)])
+@pytest.mark.parametrize("name, ui", [("prbs7_1g0", 1e-9), ("prbs7_1g5", 1 / 1.5e9),
+                                      ("prbs7_2g0", 0.5e-9)])
 def test_stimulus_is_inverted_prbs7(name, ui):
     points = levels(name)
     bits = prbs(7, patterns.PATTERNS[name][2])
