@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from leeward import eye
+from leeward import eye, waveform
 from leeward.eye import EyeError
 from leeward.prbs import prbs
 
@@ -385,3 +385,31 @@ def test_pattern_fails(tmp_path, damage, message):
         (tmp_path / "patterns.py").unlink()
     with pytest.raises(EyeError, match=message):
         eye.pattern("prbs7_1g0", benches=tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Recorded waveform
+# ------------------------------------------------------------------------------
+# 20 to 80 ns of the pad at 2 Gb/s and ss_hot (VDDH 3.0 V), where lone bits are
+# lost; tests/cases/README.md says how it was cut.
+
+RECORDED = CASES / "eye_2g_ss_hot.txt"
+
+
+def test_recorded_lost_bits():
+    wave = waveform.read(RECORDED)
+    bits, ui = eye.pattern("prbs7_2g0")
+    result = eye.measure(wave.time, wave["pad"], ui, 3.0, 20e-9, bits)
+    assert result.bits == 120
+    assert result.wrong_bits == 20
+    assert result.height_pct <= 0
+    assert result.latency == pytest.approx(1121e-12, abs=5e-12)
+
+
+def test_recorded_lost_bits_cli(capsys):
+    code, out, err = run(capsys, RECORDED, "--node", "pad", "--pattern", "prbs7_2g0",
+                         "--ui", "0.5e-9", "--swing", "3.0", "--start", "20e-9")
+    assert code == 0, err
+    found = figures(out)
+    assert found["wrong_bits"] == 20
+    assert found["height_pct"] <= 0
