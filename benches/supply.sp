@@ -11,42 +11,53 @@
 Vbh vddh_b 0 PWL(0 0 3n {vddh})
 Vbl vddl_b 0 PWL(0 0 3n {vdd})
 
-* package, each pin in series
-Lpkg_h vddh_b pin_h 1n
-Rpkg_h pin_h  vddh  0.1
-Lpkg_l vddl_b pin_l 1n
-Rpkg_l pin_l  vddl  0.1
-Lpkg_g vssc   pin_g 1n
-Rpkg_g pin_g  0     0.1
+* package, 1 nH and 0.1 ohm a wire
+* Ground and VDDH take two wires each. The load's charge leaves and returns
+* through the pad wire, and with one wire each it pulled chip ground 0.36 V
+* off board ground at ff_hot.
+Lpkg_h  vddh_b pin_h  1n
+Rpkg_h  pin_h  vddh   0.1
+Lpkg_h2 vddh_b pin_h2 1n
+Rpkg_h2 pin_h2 vddh   0.1
+Lpkg_l  vddl_b pin_l  1n
+Rpkg_l  pin_l  vddl   0.1
+Lpkg_g  vssc   pin_g  1n
+Rpkg_g  pin_g  0      0.1
+Lpkg_g2 vssc   pin_g2 1n
+Rpkg_g2 pin_g2 0      0.1
+Lpkg_p  pad    pin_p  1n
+Rpkg_p  pin_p  pad_b  0.1
 
 * stimulus 0101 from 7 ns, inverted to 1010 by the source inverter, din high
-* until then. The source and the ring load sit on the chip's rails, as the
-* core logic does. On the board's rails they would leave the chip's rails tied
-* to the board only by their gates, and each din edge would ring them at
-* about 20 GHz.
+* until then
 Vstim stim vssc PWL(0 0 0.48n 0 0.52n {vdd} 1.48n {vdd} 1.52n 0 2n 0) r=0 td=7n
+Vten  test_en vssc 0
+
+* The source inverter and the ring load stand for core logic on the same die,
+* so they sit on chip VDDL and chip ground. The modulator is on another die,
+* so the 1 pF is on the board side of the pad wire and returns to board ground,
+* and each falling edge draws its charge back through the ground wires.
 Xsrc stim din vddl vssc data_source
-Vten test_en vssc 0
-
-* device under test, load on the chip ground
 Xdut din test_en pad ret vddl vddh vssc leeward_drive
-Cload pad vssc 1p
 Xret ret vddl vssc ring_load
+Cload pad_b 0 1p
 
-.save v(din) v(pad) v(din_chip) v(pad_chip) v(vddh) v(vddl) v(vssc) i(Lpkg_h) i(Lpkg_l) i(Lpkg_g)
+.save v(din_chip) v(pad_b) v(pad_chip) v(vddh_chip) v(vssc) i(Lpkg_h) i(Lpkg_h2) i(Lpkg_l) i(Lpkg_g) i(Lpkg_g2) i(Lpkg_p)
 .tran 2p 18n 0 5p
 
 * ------------------------------------------------------------------------------
 * Supply figures
 * ------------------------------------------------------------------------------
 * The ramp's ringing is down to a few millivolts at 7 ns, where the window
-* opens. The window holds ten pad edges. Droop is taken from the board's VDDH,
-* because the static current drops under a microvolt in the package, and
-* bounce from board ground.
+* opens. The window holds ten pad edges. Droop is the fall of chip VDDH less
+* chip ground below the nominal VDDH, which is what the devices see, and bounce
+* is chip ground against board ground.
 
-.meas tran vddh_min min v(vddh) from=7n to=18n
-.meas tran vssc_max max v(vssc) from=7n to=18n
-.meas tran vssc_min min v(vssc) from=7n to=18n
+Bvddh_chip vddh_chip 0 V='v(vddh)-v(vssc)'
+
+.meas tran vddh_min min v(vddh_chip) from=7n to=18n
+.meas tran vssc_max max v(vssc)      from=7n to=18n
+.meas tran vssc_min min v(vssc)      from=7n to=18n
 
 .meas tran droop_mv  param='(vddh-vddh_min)*1e3'
 .meas tran bounce_mv param='max(vssc_max,-vssc_min)*1e3'
@@ -55,14 +66,19 @@ Xret ret vddl vssc ring_load
 * Delay and duty cycle
 * ------------------------------------------------------------------------------
 * Third pad cycle, pad falls first. din falls at 11.5 ns and rises at 12.5 ns.
-* din and pad are taken against vssc, where the source and the load sit.
+* din is taken against chip ground, where its source sits. The pad is taken at
+* the board against board ground, because that is the edge the modulator sees,
+* with the pad wire's delay in it. The chip-side pad rings near half VDDH on
+* each rise, so its crossing would move with that ringing.
 
 Bdin_chip din_chip 0 V='v(din)-v(vssc)'
+
+* chip-side pad, saved for the waveforms only
 Bpad_chip pad_chip 0 V='v(pad)-v(vssc)'
 
-.meas tran tf3 when v(pad_chip)={vddh/2} fall=3 td=7n
-.meas tran tr3 when v(pad_chip)={vddh/2} rise=3 td=7n
-.meas tran tf4 when v(pad_chip)={vddh/2} fall=4 td=7n
+.meas tran tf3 when v(pad_b)={vddh/2}    fall=3 td=7n
+.meas tran tr3 when v(pad_b)={vddh/2}    rise=3 td=7n
+.meas tran tf4 when v(pad_b)={vddh/2}    fall=4 td=7n
 .meas tran df3 when v(din_chip)={vdd/2}  fall=3 td=7n
 .meas tran dr3 when v(din_chip)={vdd/2}  rise=3 td=7n
 
