@@ -81,12 +81,13 @@ Condition                             Range
 VDDL                                  1.08 to 1.32 V
 VDDH                                  3.0 to 3.6 V
 Junction temperature                  -20 to 85 C
-Load on pad                           1 pF
+Load on pad                           1 pF on the board, section 3.3
 din source                            sg13_lv inverter, 4 um NMOS and
                                       8 um pMOS, fed through 50 ohm
 Load on ret                           three flip-flop clock pins
                                       (about 8 fF)
-Package, each of VDDH, VDDL, ground   1 nH and 0.1 ohm in series
+Package                               1 nH and 0.1 ohm a bond wire,
+                                      section 3.3
 Decoupling on chip                    in the IP, section 3.3
 ====================================  ===============================
 
@@ -142,12 +143,25 @@ off and the pad sat at 1.26 V (sequence bench with a 10 ns VDDH ramp,
 3.3 Package and decoupling
 --------------------------
 
-The supply figures assume 1 nH and 0.1 ohm in series with each of VDDH, VDDL
-and ground between the board and the chip, and the 1 pF load on the chip. The
-IP carries its own decoupling. The two bond wires of the VDDH
-loop add up to 2 nH, which 35 pF would tune near the 500 MHz fundamental of
-a 1010 pattern, so each capacitor has a series triode NMOS whose channel
-resistance damps the loop.
+The modulator is on another die, so its electrode returns to the board and
+not to the driver's ground. The supply figures assume the package below, with
+every bond wire 1 nH and 0.1 ohm in series, the 1 pF load on the board side of
+the pad wire and returned to board ground, and the logic that drives din and
+takes ret on the chip's own VDDL and ground.
+
+=========  ==========================
+Net        Bond wires in parallel
+=========  ==========================
+VDDH       2
+VDDL       1
+ground     2
+pad        1
+=========  ==========================
+
+The IP carries its own decoupling. With one wire on VDDH and one on ground the
+VDDH loop comes to 2 nH, which would tune 35 pF near the 500 MHz fundamental
+of a 1010 pattern, and with two of each to 1 nH and about 850 MHz. Each
+capacitor has a series triode NMOS whose channel resistance damps the loop.
 
 The figures below are the decoupling bench of the core configuration at
 100 MHz, over every corner and both ends of temperature and VDDH, in the CI
@@ -165,11 +179,45 @@ VDDL to ground    MIM above the VDDH array, series    12.9 to 15.8 pF  13.2 to 2
 The VDDH capacitance follows C >= L (I/dV)^2 with the 28 mA edge current at
 ff, -20 C, 3.6 V and the 150 mV droop limit, which gives 34.8 pF. The core
 configuration holds it to at least 34.8 pF at every corner (row
-decoupling_vddh). The supply bench runs the 1010 pattern through the package
-model and prints the VDDH droop, the ground bounce, the delay and the
-duty-cycle distortion (own rows of section 4). The decoupling bench reads
-under 0.01 pA of leakage in the model at every point, because every
-capacitor is thick oxide or MIM, and the static rows carry it.
+decoupling_vddh). The decoupling bench reads under 0.01 pA of leakage in the
+model at every point, because every capacitor is thick oxide or MIM, and the
+static rows carry it.
+
+The supply bench runs the 1010 pattern through the package. Droop is the fall
+of chip VDDH less chip ground below the nominal VDDH, which is the supply the
+devices see, and bounce is chip ground against board ground. The delay runs
+from din against chip ground to the pad on the board against board ground,
+and the duty-cycle distortion is taken at the pad on the board, because that
+is the edge the modulator sees. The figures below are the worst over both ends
+of temperature and VDDH at each corner and, for the seeded row, over 10 seeds
+at the corner's worst end (``signoff sim`` of the supply bench of both
+configurations, one corner at a time, on commit 3338a27). Section 4 gives
+these rows from the CI run of commit 184a893, with the load on the chip and
+one wire on each supply.
+
+======================================  ========  ======  =======  ======  ======  ======
+Row                                     Limit     tt      sf_cold  ss_hot  ff_hot  fs_hot
+======================================  ========  ======  =======  ======  ======  ======
+VDDH droop (mV)                         150 max   67.9    73.1     58.4    77.6    62.8
+ground bounce (mV)                      100 max   167.5   171.5    108.6   210.6   142.1
+delay, extracted blocks (ps)            1200 max  860.7   920.1    1106.3  724.4   847.5
+duty-cycle distortion (ps)              60 max    19.9    34.2     25.9    22.9    11.0
+duty-cycle distortion, 10 seeds (ps)    60 max    22.3    39.8     31.2    24.7    12.7
+delay, extracted top (ps)               1200 max  879.6   942.1    1130.2  738.7   865.6
+======================================  ========  ======  =======  ======  ======  ======
+
+The ground bounce misses its bound at every corner, at 12 of the 20 points.
+It is largest at the start of each rising pad edge, where the pad current
+climbs to 31 mA at up to 1.2 A/ns (ff_hot, -20 C, 3.6 V). That current leaves
+through the pad wire and returns through the supply wires in parallel, so the
+whole chip moves against the board and rings with the pad wire near 15 GHz.
+At that point the bounce was 361 mV with one wire on each supply, 273 mV with
+a second ground wire and 211 mV with a second VDDH wire as well
+(``signoff sim`` of the supply bench at each corner on commit 3338a27, with
+the extra wires taken out for the first two). The pad on the board overshoots
+board VDDH by up to 0.11 V and board ground by up to 0.13 V, and the chip-side
+pad leaves chip VDDH by up to 0.24 V and chip ground by up to 0.21 V (the
+nominal runs above, rerun by hand with their waveforms written).
 
 4 Electrical characteristics
 ============================

@@ -103,8 +103,10 @@ VDDL should come up with or before VDDH. Without VDDL the keepers hold the shift
 so exactly one final device is on, no current flows from VDDH to ground and the pad rests at 0 V or at VDDH. The
 `sequence` bench holds this to the 2 uA static limit at every corner with mismatch (section 4).
 
-The supplies reach the chip through a package of 1 nH and 0.1 ohm in series with each of VDDH, VDDL and ground, and
-the supply bench holds droop, bounce, delay and duty-cycle distortion to their limits through it (section 4).
+The supplies reach the chip through bond wires of 1 nH and 0.1 ohm, two on VDDH, one on VDDL and two on ground, and
+the 1 pF load sits on the board behind a pad wire of the same. Through that package the supply bench holds droop, delay
+and duty-cycle distortion to their limits, while the ground bounce misses its 100 mV bound at every corner (211 mV at
+ff_hot, -20 C, 3.6 V, Leeward-drive datasheet, section 3.3).
 
 The SG13G2 Process Specification (sections 2.4 and 2.5) rates sg13_hv devices for 3.3 V of VGS at gate lengths of at
 least 0.6 um (NMOS) and 0.5 um (pMOS). The level shifter and the output stage use 0.45 um NMOS and 0.40 um pMOS with
