@@ -27,7 +27,7 @@ Xp3_n gp p2   vss  vss  sg13_hv_nmos w=17u   l=0.45u ng=4  $ loop 16.4u, pulls t
 Xp3_p gp p2   vddh vddh sg13_hv_pmos w=27.6u l=0.40u ng=8  $ loop 18.2u, turn-off, gp up before the NMOS turns on
 
 * NMOS gate chain, two stages
-Xn1_n n1 in_n vss  vss  sg13_hv_nmos w=1.9u  l=0.45u ng=1  $ loop 2.2u, small, delays the final NMOS turn-on
+Xn1_n n1 in_n vss  vss  sg13_hv_nmos w=2.2u  l=0.45u ng=1  $ loop 2.2u, small, holds the final NMOS back; 1.9u left tpHL 30 ps behind tpLH at sf, 1.32 V, 85 C
 Xn1_p n1 in_n vddh vddh sg13_hv_pmos w=6u    l=0.40u ng=2  $ loop 2.4u, turn-off
 Xn2_n gn n1   vss  vss  sg13_hv_nmos w=8u    l=0.45u ng=2  $ loop 2.25u, turn-off, gn down before gp falls
 Xn2_p gn n1   vddh vddh sg13_hv_pmos w=10.6u l=0.40u ng=4  $ loop 10.2u, pulls the final NMOS gate up
