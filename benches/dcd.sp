@@ -2,7 +2,7 @@
 * dcd.sp   duty-cycle distortion, 1010 at 1 Gb/s into 1 pF
 * ------------------------------------------------------------------------------
 
-.param vdd=1.2 vddh=3.3
+.param vdd=1.2 vddh=3.3 emph=0
 .include ../circuits/leeward_drive.spice
 .include source.inc
 
@@ -15,9 +15,10 @@ Vcore vcore 0 {vdd}
 Vstim stim 0 PWL(0 0 0.48n 0 0.52n {vdd} 1.48n {vdd} 1.52n 0 2n 0) r=0
 Xsrc stim din vcore 0 data_source
 Vten test_en 0 0
+Vemph emph_en 0 {emph*vdd}
 
 * device under test
-Xdut din test_en pad ret vddl vddh 0 leeward_drive
+Xdut din test_en emph_en pad ret vddl vddh 0 leeward_drive
 Cload pad 0 1p
 
 * din starts high. The nodesets steer the operating point to that state,

@@ -2,7 +2,7 @@
 * edges.sp   pad edges and delay, 0110 at 1 Gb/s into 1 pF
 * ------------------------------------------------------------------------------
 
-.param vdd=1.2 vddh=3.3
+.param vdd=1.2 vddh=3.3 emph=0
 .include ../circuits/leeward_drive.spice
 .include source.inc
 
@@ -14,9 +14,10 @@ Vddh vddh 0 {vddh}
 Vstim stim 0 PWL(0 {vdd} 0.98n {vdd} 1.02n 0 2.98n 0 3.02n {vdd} 4n {vdd}) r=0
 Xsrc stim din vddl 0 data_source
 Vten test_en 0 0
+Vemph emph_en 0 {emph*vdd}
 
 * device under test
-Xdut din test_en pad ret vddl vddh 0 leeward_drive
+Xdut din test_en emph_en pad ret vddl vddh 0 leeward_drive
 Cload pad 0 1p
 
 * din starts low. The nodesets steer the operating point to that state,

@@ -2,7 +2,7 @@
 * eye_fast.sp   PRBS7 eye at 1.5 Gb/s into 1 pF
 * ------------------------------------------------------------------------------
 
-.param vdd=1.2 vddh=3.3
+.param vdd=1.2 vddh=3.3 emph=0
 .include ../circuits/leeward_drive.spice
 .include source.inc
 .include prbs7_1g5.inc
@@ -16,9 +16,10 @@ Vcore vcore 0 {vdd}
 Xpat stim 0 prbs7_1g5
 Xsrc stim din vcore 0 data_source
 Vten test_en 0 0
+Vemph emph_en 0 {emph*vdd}
 
 * device under test
-Xdut din test_en pad ret vddl vddh 0 leeward_drive
+Xdut din test_en emph_en pad ret vddl vddh 0 leeward_drive
 Cload pad 0 1p
 
 * din starts high. The nodesets steer the operating point to that state,

@@ -20,6 +20,11 @@ Vcore vcore 0 {vdd}
 Xpat stim 0 prbs7_1g0
 Xsrc_d stim din vcore 0 data_source
 
+* pre-emphasis turned on at 47.3 ns and off at 96.7 ns, in the middle of the
+* data and at no fixed phase of it, then on again for the ring from 140 ns
+Vemph_s emph_s 0 PWL(0 {vdd} 47.3n {vdd} 47.34n 0 96.7n 0 96.74n {vdd} 140n {vdd} 140.04n 0)
+Xsrc_e emph_s emph_en vcore 0 data_source
+
 * test mode from 135 ns
 Vmode mode 0 PWL(0 {vdd} 135n {vdd} 135.04n 0)
 Xsrc_m mode test_en vcore 0 data_source
@@ -33,7 +38,7 @@ Vgo go 0 PWL(0 {vdd} 158n {vdd} 158.04n 0 178n 0 178.04n {vdd})
 Xsrc_g go start vcore 0 data_source
 
 * device under test and its controller
-Xdut din test_en pad ret vddl vddh 0 leeward_drive
+Xdut din test_en emph_en pad ret vddl vddh 0 leeward_drive
 Cload pad 0 1p
 
 * din starts high. The nodesets steer the operating point to that state,

@@ -5,7 +5,7 @@
 * blocks and loads with its loop cut at the loopback input, and gives the rising
 * and falling loop delays that the period is held against.
 
-.param vdd=1.2 vddh=3.3
+.param vdd=1.2 vddh=3.3 emph=0
 .include ../circuits/leeward_drive.spice
 .include source.inc
 
@@ -19,9 +19,10 @@ Vdata data 0 {vdd}
 Xsrc_d data din vcore 0 data_source
 Vmode mode 0 PWL(0 {vdd} 5n {vdd} 5.04n 0)
 Xsrc_m mode test_en vcore 0 data_source
+Vemph emph_en 0 {emph*vdd}
 
 * closed ring
-Xdut din test_en pad ret vddl vddh 0 leeward_drive
+Xdut din test_en emph_en pad ret vddl vddh 0 leeward_drive
 Cload pad 0 1p
 Xret ret vcore 0 ring_load
 

@@ -7,7 +7,7 @@
 * The ramp is slow because leakage, not the keepers, sets the shifter's state
 * while VDDH is under the thresholds, and a 10 ns ramp hides that.
 
-.param vdd=1.2 vddh=3.3
+.param vdd=1.2 vddh=3.3 emph=0
 .include ../circuits/leeward_drive.spice
 .include source.inc
 
@@ -20,8 +20,11 @@ Vstim stim 0 PWL(0 0 20u 0 20.01u {vdd})
 Xsrc stim din vddl 0 data_source
 Vten test_en 0 0
 
+* emph_en from a core of its own, which may hold it high while VDDL is off
+Vemph emph_en 0 {emph*1.2}
+
 * device under test
-Xdut din test_en pad ret vddl vddh 0 leeward_drive
+Xdut din test_en emph_en pad ret vddl vddh 0 leeward_drive
 Cload pad 0 1p
 Xret ret vddl 0 ring_load
 

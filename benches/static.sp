@@ -4,7 +4,7 @@
 * The circuit is first driven into each state, then its current is averaged, so
 * no latch is left where an operating point would leave it.
 
-.param vdd=1.2 vddh=3.3
+.param vdd=1.2 vddh=3.3 emph=0
 .include ../circuits/leeward_drive.spice
 .include source.inc
 
@@ -17,9 +17,10 @@ Vcore vcore 0 {vdd}
 Vstim stim 0 PWL(0 {vdd} 40n {vdd} 40.04n 0)
 Xsrc stim din vcore 0 data_source
 Vten test_en 0 0
+Vemph emph_en 0 {emph*vdd}
 
 * device under test
-Xdut din test_en pad ret vddl vddh 0 leeward_drive
+Xdut din test_en emph_en pad ret vddl vddh 0 leeward_drive
 Cload pad 0 1p
 
 * din starts low. The nodesets steer the operating point to that state,

@@ -2,47 +2,35 @@
 * supply.sp   1010 at 1 Gb/s through the package model
 * ------------------------------------------------------------------------------
 
-.param vdd=1.2 vddh=3.3
+.param vdd=1.2 vddh=3.3 emph=0
 .include ../circuits/leeward_drive.spice
 .include source.inc
+.include package.inc
 
 * board supplies, ramped from 0 V because the bond wires and the decoupling
 * stop the first time steps of a step start
 Vbh vddh_b 0 PWL(0 0 3n {vddh})
 Vbl vddl_b 0 PWL(0 0 3n {vdd})
 
-* package, 1 nH and 0.1 ohm a wire
-* Ground and VDDH take two wires each. The load's charge leaves and returns
-* through the pad wire, and with one wire each it pulled chip ground 0.36 V
-* off board ground at ff_hot.
-Lpkg_h  vddh_b pin_h  1n
-Rpkg_h  pin_h  vddh   0.1
-Lpkg_h2 vddh_b pin_h2 1n
-Rpkg_h2 pin_h2 vddh   0.1
-Lpkg_l  vddl_b pin_l  1n
-Rpkg_l  pin_l  vddl   0.1
-Lpkg_g  vssc   pin_g  1n
-Rpkg_g  pin_g  0      0.1
-Lpkg_g2 vssc   pin_g2 1n
-Rpkg_g2 pin_g2 0      0.1
-Lpkg_p  pad    pin_p  1n
-Rpkg_p  pin_p  pad_b  0.1
+* package
+Xpkg vddh_b vddl_b 0 pad_b vddh vddl vssc pad package
 
 * stimulus 0101 from 7 ns, inverted to 1010 by the source inverter, din high
 * until then
 Vstim stim vssc PWL(0 0 0.48n 0 0.52n {vdd} 1.48n {vdd} 1.52n 0 2n 0) r=0 td=7n
 Vten  test_en vssc 0
+Bemph emph_en vssc V='emph*v(vddl,vssc)'
 
 * The source inverter and the ring load stand for core logic on the same die,
 * so they sit on chip VDDL and chip ground. The modulator is on another die,
 * so the 1 pF is on the board side of the pad wire and returns to board ground,
 * and each falling edge draws its charge back through the ground wires.
 Xsrc stim din vddl vssc data_source
-Xdut din test_en pad ret vddl vddh vssc leeward_drive
+Xdut din test_en emph_en pad ret vddl vddh vssc leeward_drive
 Xret ret vddl vssc ring_load
 Cload pad_b 0 1p
 
-.save v(din_chip) v(pad_b) v(pad_chip) v(vddh_chip) v(vssc) i(Lpkg_h) i(Lpkg_h2) i(Lpkg_l) i(Lpkg_g) i(Lpkg_g2) i(Lpkg_p)
+.save v(din_chip) v(pad_b) v(pad_chip) v(vddh_chip) v(vssc)
 .tran 2p 18n 0 5p
 
 * ------------------------------------------------------------------------------

@@ -8,7 +8,7 @@
 .include return_buffer.spice
 .include decoupling.spice
 
-.subckt leeward_drive din test_en pad ret vddl vddh vss
+.subckt leeward_drive din test_en emph_en pad ret vddl vddh vss
 Xpre din test_en ret inp inn inp_b inn_b vddl vss predriver
 Xls  inp inn inp_b inn_b ls_p ls_n vddh vss level_shifter
 Xout ls_p ls_n pad vddh vss output_stage

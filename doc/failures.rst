@@ -466,3 +466,38 @@ conditions state.
   moved by at most 0.9 ps of delay, 0.12 ps of duty-cycle distortion and
   3 mV of peak (hand runs at tt and ff_hot). The function bench's step limit
   went from 5 to 20 ps, with the same decoded result at tt.
+
+28. Eye figure blind to lost bits
+---------------------------------
+
+* ``leeward.eye`` sorted the eye-centre samples into high and low by the
+  threshold alone and never read the bits sent, so a lost bit was one more
+  sample of the other level. PRBS7 at 2 Gb/s at ss_hot, with 38 of 222 bits
+  wrong, read 0.851 UI and 78.8 % (eye_2g bench on commit 9cf8172, the old
+  post on the same waveform). The post now takes the pattern from the
+  benches' pattern table, finds the latency by a whole-UI search that must
+  stand clear of every other alignment, counts the wrong bits and takes the
+  height between the lowest 1 and the highest 0 of the bits sent. The same
+  run now reads 38 wrong bits and -104.4 %.
+
+29. Ground bounce with the load off chip
+----------------------------------------
+
+* With the 1 pF on the board behind a 1 nH, 0.1 ohm pad wire and returned to
+  board ground, the stated package (one wire each on VDDH, VDDL and ground)
+  gave 361.5 mV of ground bounce at ff_hot, -20 C, 3.6 V against 100 mV, and
+  the run at ss_hot, -20 C, 3.6 V stopped with "timestep too small" at the
+  VDDH pin (supply bench, hand runs on the tree of commit 3338a27). The
+  load's charge leaves through the pad wire and comes back through every
+  supply and ground wire at once, so the whole chip moves against the
+  board.
+* A second ground wire gave 273 mV, and droop rose from 90 to 109 mV at
+  ff_hot because VDDH became the softer side. A second VDDH wire as well
+  gave 211 mV (signoff sim of the supply bench on commit 3338a27). The
+  package model keeps two VDDH and two ground wires.
+* A series resistance of 15 or 30 ohm between the stage and the pad wire
+  gave 187 or 169 mV (hand runs of the supply bench with an ideal resistor,
+  ff_hot, -20 C, 3.6 V). The bounce follows the rate at which the final
+  devices' current rises, not the pad's ringing. The row stays unmet in
+  ``signoff/pending``; a final stage whose segments turn on one after
+  another would be the next attempt.

@@ -108,7 +108,7 @@ def model_cells(folder, fit):
         "* leeward_fit.spice   fitted model card, written by the model bench\n\n" + fit.card())
     return "\n".join([
         f".include {CARD}",
-        ".subckt leeward_drive din test_en pad ret vddl vddh vss",
+        ".subckt leeward_drive din test_en emph_en pad ret vddl vddh vss",
         "Ndrive din test_en pad ret vddl vddh vss leeward_fit",
         ".ends leeward_drive",
     ])

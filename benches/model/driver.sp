@@ -17,9 +17,10 @@ Vddh vddh 0 {vddh}
 Vstim stim 0 PWL(0 {vdd} 0.98n {vdd} 1.02n 0 2.98n 0 3.02n {vdd} 4n {vdd}) r=0
 Xsrc stim din vddl 0 data_source
 Vten test_en 0 0
+Vemph emph_en 0 0
 
 * device under test
-Xdut din test_en pad ret vddl vddh 0 leeward_drive
+Xdut din test_en emph_en pad ret vddl vddh 0 leeward_drive
 Cload pad 0 1p
 Xret ret vddl 0 ring_load
 ${nodeset}
