@@ -48,7 +48,12 @@ Xctl ret test_en tester_clk rst_n start done pass
 + c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 vcore 0
 + leeward_controller window_len=25 limit_lo=8 limit_hi=40
 
-.save din pad ret tester_clk start done pass c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15
+* tap enable inside the VDDH domain, some 35 to 45 ns after each change of emph_en
+Benable enable_pct 0 V='100*v(xdut.xemp.enh)/v(vddh)'
+.meas tran enable_on_pct  find v(enable_pct) at=90n
+.meas tran enable_off_pct find v(enable_pct) at=130n
+
+.save din pad ret enable_pct tester_clk start done pass c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15
 .tran 5p 470n 0 20p
 
 .control

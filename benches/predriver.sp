@@ -21,7 +21,7 @@ Vret ret 0 0
 * device under test and the blocks it drives
 Xdut din test_en ret inp inn inp_b inn_b vddl 0 predriver
 Xls  inp inn inp_b inn_b ls_p ls_n vddh 0 level_shifter
-Xout ls_p ls_n pad vddh 0 output_stage
+Xout ls_p ls_n pad vddh 0 p1 n1 gp output_stage
 Cload pad 0 1p
 
 .nodeset v(pad)=0 v(ls_p)=0 v(ls_n)={vddh}

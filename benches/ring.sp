@@ -27,13 +27,15 @@ Cload pad 0 1p
 Xret ret vcore 0 ring_load
 
 * open copy, loopback input falls at 20 ns and rises at 30 ns. A return buffer
-* of its own drives it, so it sees the same driver and edges as ret does.
+* of its own drives it, so it sees the same driver and edges as ret does. Its
+* tap shares emph_en with the closed ring.
 Vloop loop 0 PWL(0 {vddh} 20n {vddh} 20.15n 0 30n 0 30.15n {vddh})
 Rloop loop loop_r 50
 Xsrc_l loop_r lb_open vcore 0 return_buffer
 Xpre_o din vddl lb_open inp_o inn_o inpb_o innb_o vddl 0 predriver
 Xls_o  inp_o inn_o inpb_o innb_o ls_p_o ls_n_o vddh 0 level_shifter
-Xout_o ls_p_o ls_n_o pad_o vddh 0 output_stage
+Xout_o ls_p_o ls_n_o pad_o vddh 0 p1_o n1_o gp_o output_stage
+Xemp_o inp_o inn_o p1_o n1_o gp_o pad_o emph_en vddh vddl 0 emphasis
 Xrb_o  pad_o ret_open vddl 0 return_buffer
 Cload_o pad_o 0 1p
 Xret_o ret_open vcore 0 ring_load

@@ -32,7 +32,7 @@ Xdrv_n stim_p inn inn_b vddl 0 shifter_driver
 
 * device under test and its real load
 Xdut inp inn inp_b inn_b out out_n vddh 0 level_shifter
-Xout out out_n pad vddh 0 output_stage
+Xout out out_n pad vddh 0 p1 n1 gp output_stage
 Cpad pad 0 1p
 
 .tran 2p 10n

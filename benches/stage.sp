@@ -33,7 +33,7 @@ Xdrv_n stim_p inn inn_b vddl 0 stage_driver
 * level shifter, device under test and its load, with a sense source for the
 * pad current
 Xls inp inn inp_b inn_b out out_n vddh 0 level_shifter
-Xdut out out_n pad vddh 0 output_stage
+Xdut out out_n pad vddh 0 p1 n1 gp output_stage
 Vpad pad pad_c 0
 Cpad pad_c 0 1p
 

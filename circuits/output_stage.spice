@@ -16,7 +16,7 @@
 * widths drawn were then set with the edges and dcd benches over the corners,
 * and Xn1_n last on the extracted core, for equal pad edges.
 
-.subckt output_stage in_p in_n pad vddh vss
+.subckt output_stage in_p in_n pad vddh vss p1 n1 gp
 
 * pMOS gate chain, three stages
 Xp1_n p1 in_p vss  vss  sg13_hv_nmos w=3.1u  l=0.45u ng=1  $ loop 2.2u, low trip, p1 falls early on a rising out

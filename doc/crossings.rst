@@ -84,8 +84,13 @@ The figures below are from ``make crossings`` on a clean clone of commit
 but one: pad_edge_skew, the project's own bound on tpLH - tpHL, reads
 30.36 ps against 30 ps at sf, VDDL 1.32 V, VDDH 3.6 V, 85 C with seed 7,
 one of its 40 runs there.
-The duty-cycle distortion there is 34.8 ps against 60 ps. The miss is listed
-in the project's pending list.
+The duty-cycle distortion there is 34.8 ps against 60 ps. The output stage's
+Xn1_n then went from 1.9 to 2.2 um, and the same point reads 14.08 ps
+(``signoff sim`` of the dcd bench at sf_high with seed 7, on the tree of
+commit ea4d5fc). Over the duty-cycle row's 200 runs the skew is then 20.6 ps
+at most, the duty-cycle distortion 19.1 ps and the dead time 43.2 ps, so the
+miss is no longer listed. The other crossings were not run again after that
+change.
 
 .. list-table::
    :header-rows: 1

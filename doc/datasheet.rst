@@ -57,6 +57,7 @@ Port       Direction  Domain  Function
 =========  =========  ======  ==========================================
 din        in         VDDL    NRZ data, driven by a 1.2 V inverter
 test_en    in         VDDL    test mode, closes the ring, static
+emph_en    in         VDDL    1 turns the pre-emphasis tap on (3.4)
 pad        out        VDDH    modulator electrode, 1 pF
 ret        out        VDDL    replica of pad, clocks the controller
 vddl       supply             1.08 to 1.32 V

@@ -12,7 +12,9 @@ DR-10 to DR-16, the review of the changed predriver and output stage gave
 R3-1 to R3-5, and the review of the level shifter's power-up keeper gave
 R4-1 to R4-3. The review of the completed specification gave DR-17 to DR-21,
 the review of the plan for the drawn driver DR-22 to DR-26, and the review of
-the shifter's coupling cut R5-1 to R5-7. *Covered now* means the named test or run exists in this
+the shifter's coupling cut R5-1 to R5-7. The review of the drawn driver gave
+DR-27 to DR-30, the review of the plan for the pre-emphasis tap DR-31 to
+DR-35, and the review of the chosen tap R6-1 onwards. *Covered now* means the named test or run exists in this
 project and was run; *waits* names the part that must be built first.
 
 .. list-table::
@@ -376,3 +378,72 @@ project and was run; *waits* names the part that must be built first.
      - None needed.
      - The sequence and ring benches. The slow VDDL ramp was a review run
        only.
+   * - DR-27
+     - With the 1 pF on the board behind a 0.5 nH pad wire, ground bounce was
+       139 mV at sf_cold against 100 mV, and duty-cycle distortion 27.7 ps
+       against 15.3 ps on chip.
+     - high
+     - The supply bench puts the load behind a 1 nH, 0.1 ohm pad wire returned
+       to board ground, with two VDDH and two ground wires in the package
+       model.
+     - Covered now by the supply rows at every corner and both ends of
+       temperature and VDDH, seeds at each corner's worst end. The bounce still
+       misses (pending, Design failures section 29).
+   * - DR-28
+     - supply_droop was taken against board ground, while the devices see VDDH
+       less chip ground.
+     - medium
+     - Droop is VDDH less chip ground.
+     - Covered now by the supply_droop row.
+   * - DR-29
+     - At 2 Gb/s the chain loses lone bits at fs_hot (24) and ss_hot (38) of
+       222.
+     - high
+     - A pre-emphasis tap on the same chain, a mode with its own pin and rows.
+     - Covered now by the eye_2g rows with emph = 1 at every corner and through
+       the package at ss_hot and fs_hot. fs_hot and ss_hot still lose bits
+       (pending, Design failures section 30).
+   * - DR-30
+     - The eye post never read the bits sent, so lost bits were invisible.
+     - high
+     - The post compares every sample with the bit sent, counts wrong bits and
+       takes the height from the bits sent.
+     - Covered now by the eye rows, a wrong-bits row on each eye bench and the
+       unit test on a recorded waveform with a dropped bit.
+   * - DR-31
+     - A tap that starts a turn-on earlier takes the time out of the dead time.
+     - high
+     - The tap fires only once the other side's chain has turned its final
+       device off (gp high, n1 high one stage before gn falls).
+     - Covered now by break_before_make_emph, with the tap's gates counted
+       among the final gates, at -20 C and 3.6 V with seeds.
+   * - DR-32
+     - The tap's load while off on the shifter outputs costs 3 to 5 ps per fF
+       at ss_hot.
+     - high
+     - The tap takes no node of the shifter. It loads inp and inn (5 um gates),
+       p1, n1 and gp, and the pad.
+     - Covered now by every tap-off row. The tap-off delay cost is 13.3 ps at
+       ss_hot, 85 C, 3.0 V (Design failures section 30).
+   * - DR-33
+     - A boost switched by a level fights its own falling output.
+     - high
+     - Each one-shot is armed by the VDDL data and the pad and released by the
+       pad or by the main chain, with no device beside the limiter.
+     - Covered now by the dcd rows with the tap on and the static rows at
+       ff_hot with the tap on.
+   * - DR-34
+     - Setting emph on the top alone misses the ring's reference, VDDL off and
+       the enable level.
+     - medium
+     - The ring's open copy carries the tap on the same emph_en, the sequence
+       bench drives emph_en from its own 1.2 V source, and the tap makes a
+       keeper-held VDDH enable.
+     - Covered now by ring_oscillates_emph, ring_period_emph and
+       vddh_current_vddl_off_emph.
+   * - DR-35
+     - The supply rows and the package ran only with the tap off.
+     - medium
+     - The supply rows also run with emph = 1, and eye_2g runs through the
+       package at ss_hot and fs_hot.
+     - Covered now by the supply rows with the tap on and the eye_2g_pkg rows.

@@ -501,3 +501,55 @@ conditions state.
   devices' current rises, not the pad's ringing. The row stays unmet in
   ``signoff/pending``; a final stage whose segments turn on one after
   another would be the next attempt.
+
+30. Pre-emphasis tap at 2 Gb/s, attempts
+----------------------------------------
+
+Every candidate was run on PRBS7 at 2 Gb/s into 1 pF with the other blocks
+extracted from the layouts of commit 4224405, and each eye-centre sample was
+compared with the bit sent (222 bits). Without a tap, tt, sf_cold and ff_hot
+carry every bit, fs_hot loses 22 and ss_hot, 85 C, 3.0 V loses 38.
+
+* At ss_hot a lone bit reaches the shifter's rising output only as a partial
+  pulse (2.1 to 2.2 V for about 150 ps), and the first stage of the gate
+  chain answers it with p1 or n1 moving only to 1.2 to 1.4 V. At fs_hot the
+  chain passes the pulse but the final pMOS is on for about 150 ps, and a
+  lone 1 stops at 1.7 V. The tap therefore has to start an edge from the
+  shifter's falling output or from the VDDL data, not from the pad.
+* A boost pMOS beside each cross-coupled pMOS of the shifter, gated by the
+  buffered opposite output (gn for out, p2 for out_n) and in series with the
+  limiter, gave 33 wrong bits at ss_hot and 22 at fs_hot at 6 um, 33 and 22
+  at 12 um, 35 and 24 at 24 um. The limiter in series sets the rise, so a
+  wider boost gains nothing.
+* Parallel tap devices at the pad, fired by the VDDL data once the other
+  final gate had passed its off level, with NAND and NOR interlocks on the
+  main and tap gates and a release by the pad: the arming stacks with a
+  1.08 V gate took 600 ps to discharge their node at ss_hot, and the gate
+  logic (four to five sg13_hv stages) fired the tap no earlier than the main
+  pMOS. 38 to 42 wrong bits at ss_hot (one run had no clear latency), 22 to
+  33 at fs_hot, and at fs_hot a
+  slow release left the tap pMOS on while the main NMOS turned on.
+* The chosen form: a domino one-shot on each side, a three-device stack (the
+  other chain's turn-off node, the VDDL data, the pad sensing) with the
+  enable moved into the pad sensing, one or two inverters to the tap gate.
+  With 4 to 6 um stacks and 24 um tap devices, fs_hot went from 22 to 7
+  wrong bits, but the tap cost 22 ps of tap-off delay at ss_hot, 85 C, 3.0 V
+  (1117.2 against 1094.8 ps, edges bench) and the node excursion at sf_cold,
+  -20 C, 3.6 V rose to 0.255 V against 0.25 V, from the floating domino node
+  kicked above VDDH by the gate of its trigger device. With the release
+  pMOS devices on p1 and n1 at 1 um, the VDDL devices at 5 um and stronger
+  keepers, the tap-off delay cost is 13.3 ps (1108.1 ps) and the excursion
+  0.186 V, and fs_hot loses 15 bits. ss_hot loses 40.
+* Sharper pad sensing (P armed below about 2 V, N above about 1 V) with
+  6 um stacks: 17 to 19 wrong bits at fs_hot. The lost bits are now a 1
+  right after a lone 0: the N one-shot fires from gp, whose rise and the tap
+  gate's rise are both pMOS pull-ups, slow at fs, so it fires 500 ps after
+  inn rises and pulls the next bit down before the pad sensing or p1
+  releases it.
+* What remains is the chain's own lag. Every candidate that keeps 1 fF per
+  shifter output and starts the tap from the chain's turn-off nodes fires
+  within one or two sg13_hv stages of the main turn-on at ss_hot. The rows
+  of the 2 Gb/s eye at ss_hot and fs_hot, directly and through the package,
+  stay in ``signoff/pending`` with these figures. A VDDL-to-VDDH path of its
+  own that is fast at ss, or a shifter whose rising output does not wait
+  for the cross-coupled pull-up, would be the next attempt.

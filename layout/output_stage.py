@@ -73,7 +73,7 @@ rect, label, pcell, place = draw.rect, draw.label, draw.pcell, draw.place
 ACTIV, GATPOLY, CONT = draw.layers("Activ", "GatPoly", "Cont")
 METAL1, VIA1, METAL2 = draw.layers("Metal1", "Via1", "Metal2")
 METAL3, METAL4 = draw.layers("Metal3", "Metal4")
-METAL1_PIN, METAL3_PIN = draw.layers("Metal1.pin", "Metal3.pin")
+METAL1_PIN, METAL2_PIN, METAL3_PIN = draw.layers("Metal1.pin", "Metal2.pin", "Metal3.pin")
 NWELL, THICK_OX = draw.layers("NWell", "ThickGateOx")
 
 
@@ -259,9 +259,10 @@ def chain_extent(stages):
 
 
 def draw_chain(stages, frame):
-    """Returns the input stub's u and the last pMOS, whose drain strap is the output."""
+    """Returns the input stub's u, the last pMOS, whose drain strap is the output, and the stage risers."""
     _, plans = chain_extent(stages)
     previous, first_stub = None, None
+    risers = []
     for (start, (stub, riser, riser_width, _)), (nmos_name, pmos_name) in zip(plans, stages):
         nmos = chain_devices[nmos_name].put(frame, start, nmos_bottom)
         pmos = chain_devices[pmos_name].put(frame, start, pmos_bottom)
@@ -288,6 +289,8 @@ def draw_chain(stages, frame):
             high = max(device.drains[-1], riser + riser_width / 2) + 0.1
             frame.rect(METAL2, low, strap[0], high, strap[1])
         frame.rect(METAL2, riser - riser_width / 2, n_strap[0], riser + riser_width / 2, p_strap[1])
+        ends = sorted((frame.x(riser - riser_width / 2), frame.x(riser + riser_width / 2)))
+        risers.append((ends[0], n_strap[0], ends[1], p_strap[1]))
 
         # track from the previous riser
         if previous is None:
@@ -296,7 +299,7 @@ def draw_chain(stages, frame):
             frame.rect(METAL2, previous - RISER / 2, track - TRACK / 2, stub + 0.1, track + TRACK / 2)
             via_column(frame.x(stub), track - 0.1, track + 0.1)
         previous = riser
-    return first_stub, pmos
+    return first_stub, pmos, risers
 
 
 chains = {net: chain_extent(stages)[0] for net, stages in GATE_CHAINS.items()}
@@ -383,8 +386,8 @@ n_gate, n_split = draw_final("Xf_n", n_ring)
 
 p_frame = Frame(p_inner - chains["gp"], 1)
 n_frame = Frame(n_inner + chains["gn"], -1)
-p_stub, p_last = draw_chain(GATE_CHAINS["gp"], p_frame)
-n_stub, n_last = draw_chain(GATE_CHAINS["gn"], n_frame)
+p_stub, p_last, p_risers = draw_chain(GATE_CHAINS["gp"], p_frame)
+n_stub, n_last, n_risers = draw_chain(GATE_CHAINS["gn"], n_frame)
 
 # ------------------------------------------------------------------------------
 # Gate wires
@@ -449,6 +452,10 @@ rect(THICK_OX, 0, 0, cell_width, cell_top)
 for frame, stub, name, edge in ((p_frame, p_stub, "in_p", 0.0), (n_frame, n_stub, "in_n", cell_width)):
     rect(METAL1, frame.x(stub), track - 0.15, edge, track + 0.15)
     label(METAL1_PIN, name, edge, track - 0.15, edge + (0.3 if edge == 0 else -0.3), track + 0.15)
+
+# chain taps of the pre-emphasis tap, on the stage risers
+for name, (x0, y0, x1, y1) in (("p1", p_risers[0]), ("n1", n_risers[0]), ("gp", p_risers[-1])):
+    label(METAL2_PIN, name, x0, y0, x1, y1)
 
 label(METAL3_PIN, "pad", p_ring, cell_top - PAD_BAND + 0.3, n_inner + n_width, cell_top)
 label(METAL3_PIN, "vddh", 0, vddh_bottom, cell_width, vddh_top)

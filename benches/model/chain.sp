@@ -26,7 +26,7 @@ Vten test_en 0 0
 Xsrc_a stim din_a vddl 0 data_source
 Xpre_a din_a test_en ret_a inp_a inn_a inpb_a innb_a vddl 0 predriver
 Xls_a inp_a inn_a inpb_a innb_a out_a outn_a vddh 0 level_shifter
-Xout_a out_a outn_a pad_a vddh 0 output_stage
+Xout_a out_a outn_a pad_a vddh 0 p1_a n1_a gp_a output_stage
 Xret_a pad_a ret_a vddl 0 return_buffer
 Xrl_a ret_a vddl 0 ring_load
 Cload_a pad_a 0 ${load}
@@ -34,7 +34,7 @@ Cload_a pad_a 0 ${load}
 Xsrc_b stim din_b vddl 0 data_source
 Xpre_b din_b test_en ret_b inp_b inn_b inpb_b innb_b vddl 0 predriver
 Xls_b inp_b inn_b inpb_b innb_b out_b outn_b vddh 0 level_shifter
-Xout_b out_b outn_b pad_b vddh 0 output_stage
+Xout_b out_b outn_b pad_b vddh 0 p1_b n1_b gp_b output_stage
 Xret_b pad_b ret_b vddl 0 return_buffer
 Xrl_b ret_b vddl 0 ring_load
 Cload_b pad_b 0 ${half_load}

@@ -21,7 +21,7 @@ Xsrc stim ret vddl 0 data_source
 * device under test, loaded by the level shifter and its own load
 Xdut 0 test_en ret inp inn inp_b inn_b vddl 0 predriver
 Xls inp inn inp_b inn_b ls_p ls_n vddh 0 level_shifter
-Xout ls_p ls_n pad vddh 0 output_stage
+Xout ls_p ls_n pad vddh 0 p1 n1 gp output_stage
 Cload pad 0 1p
 
 * ret starts high, so sel and pad start low

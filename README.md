@@ -85,6 +85,7 @@ The top cell `leeward_drive` has the following ports.
 |---------|-----------|--------|------------------------------------------|
 | din     | in        | VDDL   | NRZ data, driven by a 1.2 V inverter     |
 | test_en | in        | VDDL   | 1 selects the loopback and closes the ring |
+| emph_en | in        | VDDL   | 1 turns the pre-emphasis tap on          |
 | pad     | out       | VDDH   | modulator electrode, 1 pF                |
 | ret     | out       | VDDL   | replica of pad, clocks the controller    |
 | vddl    | supply    |        | 1.08 to 1.32 V                           |
