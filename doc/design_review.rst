@@ -14,7 +14,8 @@ R4-1 to R4-3. The review of the completed specification gave DR-17 to DR-21,
 the review of the plan for the drawn driver DR-22 to DR-26, and the review of
 the shifter's coupling cut R5-1 to R5-7. The review of the drawn driver gave
 DR-27 to DR-30, the review of the plan for the pre-emphasis tap DR-31 to
-DR-35, and the review of the chosen tap R6-1 onwards. *Covered now* means the named test or run exists in this
+DR-35, and the review of the chosen tap, by reading and arithmetic, R6-1 to R6-11.
+*Covered now* means the named test or run exists in this
 project and was run; *waits* names the part that must be built first.
 
 .. list-table::
@@ -447,3 +448,86 @@ project and was run; *waits* names the part that must be built first.
      - The supply rows also run with emph = 1, and eye_2g runs through the
        package at ss_hot and fs_hot.
      - Covered now by the supply rows with the tap on and the eye_2g_pkg rows.
+   * - R6-1
+     - The tap cannot carry a lone bit at ss_hot: each VDDL-gated stack device
+       carries about a tenth of its siblings' current, so the tap turns on
+       about when the main chain would, with 30 % (pMOS) and 66 % (NMOS) of the
+       main devices' current.
+     - high
+     - Reaching ss_hot would need main-strength tap drive one fast stage after
+       the other gate's off level and a kill from a fast VDDL-to-VDDH copy of
+       the data of its own. Not built; the ss_hot rows stay unmet.
+     - eye_2g_wrong_bits_emph and eye_2g_pkg_wrong_bits_emph at ss_hot, unmet
+       and listed as pending.
+   * - R6-2
+     - A one-shot that has fired stays on after the data reverses until the pad
+       crosses or p1 or n1 falls, and that release can lose the race against
+       the opposite main turn-on on a 2 Gb/s lone bit.
+     - high
+     - A kill from an early reversal event, or a self-timed reset. Not built.
+     - Waits. No row measures the dead time over every edge of the 2 Gb/s
+       pattern; listed as pending (tap_reversal_overlap).
+   * - R6-3
+     - The tap's load while off (n1, p1, gp, inp, inn and the pad) costs 13.3
+       ps of delay at ss_hot, 85 C, 3.0 V against the ledger's 12 ps, most of
+       it on n1.
+     - high
+     - Take the tap's gates off n1 and p1 and arm from gn and gp through local
+       inverters. Not built.
+     - Covered now by every tap-off row, which holds. The ledger miss is listed
+       as pending (tap_off_cost).
+   * - R6-4
+     - The enable shifter did not flip at sf_cold: its 1/0.45 um NMOS at 1.08 V
+       lost to the 0.3/1 um pull-up at 3.6 V, so enh_b sat at 2.3 V and the tap
+       stayed off.
+     - high
+     - Xs_n1 and Xs_n2 at 4 um and the pull-ups at 0.3/2 um. A scratch run at
+       sf_cold with emph_en stepped at 30 ns showed enh at 0 V before and at
+       3.3 V within 3 ns after the change.
+     - Covered now by tap_enable_on and tap_enable_off on the function bench at
+       every corner. The step with VDDL at 0 V is not run.
+   * - R6-5
+     - Break-before-make with the tap on rests on a race set by an NMOS
+       threshold on gp and n1.
+     - medium
+     - Arm at the off level. Not built; the race is measured instead.
+     - Covered now by break_before_make_emph (46.2 ps at least at -20 C, 3.6 V,
+       before the last change of the tap).
+   * - R6-6
+     - The bits lost at fs_hot come from the weak and slow P side, whose first
+       inverter drove a fanout of 5.
+     - medium
+     - Xb1 at 4/2 um. The drive and the release level were not changed.
+     - eye_2g_wrong_bits_emph at fs_hot, unmet and listed as pending.
+   * - R6-7
+     - The trigger gate kicks a precharged domino node above VDDH (0.255 V in
+       the first sizing).
+     - high
+     - Keepers at 0.5/1 um, which bring it to 0.19 V.
+     - Covered now by node_excursion_emph and device_peak_emph with the tap's
+       nodes and devices.
+   * - R6-8
+     - Through the package the tap senses the chip-side pad, which runs ahead
+       of the electrode, so the release starts early.
+     - medium
+     - None yet.
+     - eye_2g_pkg rows at ss_hot and fs_hot, unmet and listed as pending.
+   * - R6-9
+     - The tap adds a second current ramp in the ground wires.
+     - medium
+     - None yet.
+     - Covered now by supply_bounce_emph, unmet like the tap-off bounce row and
+       listed as pending.
+   * - R6-10
+     - The estimated wire loads exist only in comments, so every tap figure is
+       optimistic.
+     - medium
+     - The tap is drawn and extracted in the next issue.
+     - Waits for the tap's layout (pending emphasis_layout).
+   * - R6-11
+     - An emph_en change mid-bit was carried safely by analysis, but the
+       function bench toggles it at 1 Gb/s, where the tap changes no bit.
+     - low
+     - The function bench now reads the enable level after each change.
+     - Covered now by tap_enable_on and tap_enable_off; a toggle at 2 Gb/s is
+       not run.

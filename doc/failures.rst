@@ -553,3 +553,25 @@ carry every bit, fs_hot loses 22 and ss_hot, 85 C, 3.0 V loses 38.
   stay in ``signoff/pending`` with these figures. A VDDL-to-VDDH path of its
   own that is fast at ss, or a shifter whose rising output does not wait
   for the cross-coupled pull-up, would be the next attempt.
+
+31. Tap enable and benches
+--------------------------
+
+* The tap's enable shifter did not flip at sf_cold. Its 1/0.45 um NMOS with
+  1.08 V of drive lost to the fast 0.3/1 um pull-up at 3.6 V and -20 C, so
+  enh_b settled at 2.3 V, the tap stayed off and VDDH drew a static current
+  (scratch run at sf_cold with emph_en stepped at 30 ns; the review case
+  R6-4 found it by arithmetic). Every bench but the function bench held
+  emph_en from the operating point, where the enabled state is always a
+  solution, so no row saw it. The NMOS devices are now 4 um and the pull-ups
+  0.3/2 um, and enh reaches VDDH within 3 ns of the step. The function bench
+  now reads the enable after each change of emph_en.
+* The model bench lists the cells it includes, and the tap was missing from
+  the list, so its driver deck stopped on an unknown subcircuit and both
+  model rows gave no value (``signoff run`` on the working tree before commit
+  94f738a, which has the fix). The bench's cell list now names the tap.
+* The dcd bench took each dead-time edge as the fourth crossing of a final
+  gate. With the tap, the first device of a side to turn on can turn off
+  again before the main device turns on, which would add crossings. Each
+  edge is now taken as the first crossing after its din edge, of the lowest
+  pMOS gate and the highest NMOS gate among the main and tap devices.
