@@ -48,16 +48,18 @@ Xctl ret test_en tester_clk rst_n start done pass
 + c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15 vcore 0
 + leeward_controller window_len=25 limit_lo=8 limit_hi=40
 
-* tap enable inside the VDDH domain, some 35 to 45 ns after each change of emph_en
+* tap enable inside the VDDH domain, read in the control block some 35 to 45 ns
+* after each change of emph_en (a .meas line here would make ngspice -b run the
+* transient a second time, with the co-simulation already spent)
 Benable enable_pct 0 V='100*v(xdut.xemp.enh)/v(vddh)'
-.meas tran enable_on_pct  find v(enable_pct) at=90n
-.meas tran enable_off_pct find v(enable_pct) at=130n
 
 .save din pad ret enable_pct tester_clk start done pass c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 c10 c11 c12 c13 c14 c15
 .tran 5p 470n 0 20p
 
 .control
 run
+meas tran enable_on_pct  find v(enable_pct) at=90n
+meas tran enable_off_pct find v(enable_pct) at=130n
 set wr_singlescale
 set wr_vecnames
 wrdata function.txt v(din) v(pad) v(ret) v(tester_clk) v(start) v(done) v(pass)

@@ -33,6 +33,9 @@ inverter on VDDL, held by a small keeper, followed by a core inverter. A
 decoupling block of damped MOS and MIM capacitance sits between each supply
 and ground.
 
+A pre-emphasis tap, switched by emph_en, adds a small final pMOS and NMOS at
+the pad that give each edge a second, early start (section 3.4).
+
 ::
 
     din ─────> [predriver] ──inp/inn──> [level_shifter] ──out──> [output_stage] ──┬──> pad (1 pF)
@@ -44,7 +47,8 @@ and ground.
           [leeward_test]  ring/8 Gray counter, tester window, count, pass, done
 
 All four blocks and the decoupling are drawn and assembled in the top cell
-``leeward_drive`` (section 7). The controller is delivered as RTL with its
+``leeward_drive`` (section 7). The pre-emphasis tap is a schematic in this
+release. The controller is delivered as RTL with its
 routed layout of the OpenROAD flow.
 
 2 Ports
@@ -74,7 +78,10 @@ the ranges that no corner reaches, and the other end of VDDL at every corner,
 were run with the edges, ring, dcd, eye and static benches and the shifter and
 stage rows (crossings record, ``make crossings`` on commit 184a893). Every
 specification row held there, and the project's own skew row read 30.36 ps
-against its 30 ps at sf, 1.32 V, 3.6 V, 85 C with one seed of 40.
+against its 30 ps at sf, 1.32 V, 3.6 V, 85 C with one seed of 40. With the
+output stage's Xn1_n at 2.2 um that point reads 14.08 ps (``signoff sim`` of
+the dcd bench with that seed, commit ea4d5fc); the other crossings were not
+run again after that change.
 
 ====================================  ===============================
 Condition                             Range
@@ -191,23 +198,25 @@ from din against chip ground to the pad on the board against board ground,
 and the duty-cycle distortion is taken at the pad on the board, because that
 is the edge the modulator sees. The figures below are the worst over both ends
 of temperature and VDDH at each corner and, for the seeded row, over 10 seeds
-at the corner's worst end (``signoff sim`` of the supply bench of both
-configurations, one corner at a time, on commit 3338a27). Section 4 gives
-these rows from the CI run of commit 184a893, with the load on the chip and
-one wire on each supply.
+at the corner's worst end, with the tap off (``signoff run`` of the driver in
+the CI run on a clean clone of commit 92359b9). Section 3.4 gives the same
+rows with the tap on.
 
 ======================================  ========  ======  =======  ======  ======  ======
 Row                                     Limit     tt      sf_cold  ss_hot  ff_hot  fs_hot
 ======================================  ========  ======  =======  ======  ======  ======
-VDDH droop (mV)                         150 max   67.9    73.1     58.4    77.6    62.8
-ground bounce (mV)                      100 max   167.5   171.5    108.6   210.6   142.1
-delay, extracted blocks (ps)            1200 max  860.7   920.1    1106.3  724.4   847.5
-duty-cycle distortion (ps)              60 max    19.9    34.2     25.9    22.9    11.0
-duty-cycle distortion, 10 seeds (ps)    60 max    22.3    39.8     31.2    24.7    12.7
-delay, extracted top (ps)               1200 max  879.6   942.1    1130.2  738.7   865.6
+VDDH droop (mV)                         150 max   66.9    72.5     57.6    76.8    61.8
+ground bounce (mV)                      100 max   151.5   165.2    118.2   191.7   150.0
+delay, extracted blocks (ps)            1200 max  864.1   923.7    1109.4  727.2   850.5
+duty-cycle distortion (ps)              60 max    11.7    25.4     18.6    13.8    3.0
+duty-cycle distortion, 10 seeds (ps)    60 max    14.0    30.6     23.7    15.6    4.6
 ======================================  ========  ======  =======  ======  ======  ======
 
-The ground bounce misses its bound at every corner, at 12 of the 20 points.
+The whole top is not extracted in this release, because the drawn top has no
+pre-emphasis tap yet (section 7), so the supply bench's delay on the extracted
+top is not run.
+
+The ground bounce misses its bound at every corner, at 11 of the 20 points.
 It is largest at the start of each rising pad edge, where the pad current
 climbs to 31 mA at up to 1.2 A/ns (ff_hot, -20 C, 3.6 V). That current leaves
 through the pad wire and returns through the supply wires in parallel, so the
@@ -215,10 +224,84 @@ whole chip moves against the board and rings with the pad wire near 15 GHz.
 At that point the bounce was 361 mV with one wire on each supply, 273 mV with
 a second ground wire and 211 mV with a second VDDH wire as well
 (``signoff sim`` of the supply bench at each corner on commit 3338a27, with
-the extra wires taken out for the first two). The pad on the board overshoots
+the extra wires taken out for the first two), and 191.7 mV in the CI run of
+the table above. The pad on the board overshoots
 board VDDH by up to 0.11 V and board ground by up to 0.13 V, and the chip-side
 pad leaves chip VDDH by up to 0.24 V and chip ground by up to 0.21 V (the
-nominal runs above, rerun by hand with their waveforms written).
+nominal runs on commit 3338a27, rerun with their waveforms written).
+
+3.4 Pre-emphasis mode
+---------------------
+
+emph_en (VDDL domain) turns on a pre-emphasis tap, meant to carry data rates
+above the specified 1 Gb/s. The tap is a small final pMOS and NMOS at the pad, 24 um
+each, about 30 % of the main pair. The output stage starts each pad edge from
+the rising shifter output, which at the slow corners lags the falling one by
+about 300 ps. With the tap on, each edge gets a second, earlier start: a
+domino one-shot on each side fires once the other final device is off (n1
+high for a rising pad, gp high for a falling one), the VDDL data (inp, inn)
+says the new bit and the pad is still at the old level, and drives the tap
+device until the pad has crossed mid-rail or the main chain has turned its
+own device on (p1 or n1 low). Each one-shot is a three-device stack with a
+pMOS precharge gated by the same signals, so the tap draws no static current.
+
+The enable is a static VDDH copy of emph_en made by a keeper-held shifter of
+the tap's own. It gates the pad sensing, so with emph_en low both one-shots
+stay precharged and both tap devices stay off. emph_en may change at any time,
+in the middle of a bit included: the function bench turns it on and off in the
+middle of its PRBS7 data and keeps it on for the ring and the count, with no
+wrong bit and the right count at every corner, and the VDDH enable is above
+90 % of VDDH 43 ns after emph_en rises and below 10 % 33 ns after it falls
+(rows tap_enable_on and tap_enable_off). With VDDL at 0 V and emph_en held
+high by the core, the keepers hold the enable and VDDH draws at most 2 uA (row
+vddh_current_vddl_off_emph).
+
+The rows below hold the tap on with emph = 1 on the same benches as section
+4, at the same corners, ends and seeds, {RUNTAP}.
+
+{TABLE1}
+
+At 2 Gb/s the tap carries every bit at tt, sf_cold and ff_hot and lifts the
+tt eye, but it does not carry a lone bit at fs_hot or at ss_hot, 85 C, 3.0 V,
+where the chain's own lag sets the edge: the tap fires once the other final
+device is off, within one or two sg13_hv stages of the main turn-on. The 2 Gb/s
+rows at those two corners are unmet and listed in the project's pending list,
+with the attempts in Design failures, section 30. The table gives the PRBS7
+eye at 2 Gb/s into 1 pF with the tap off and on; each eye-centre sample is
+compared with the bit sent, and the height is taken between the lowest
+sampled 1 and the highest sampled 0, so it is negative where bits are lost.
+The tap-off figures are from ``signoff sim`` of the eye_2g bench with
+emph = 0 at each corner on commit 92359b9, and the tap-on figures from the
+CI run on a clean clone of the same commit; the plots are the fs_hot runs.
+
+=========  ==================  ==================  ==================
+Corner     Wrong bits of 222   Width (UI)          Height (% of VDDH)
+           off / on            off / on            off / on
+=========  ==================  ==================  ==================
+tt         0 / 0               0.936 / 0.932       86.4 / 87.6
+sf_cold    0 / 0               0.958 / 0.951       99.2 / 99.1
+ss_hot     38 / 38             0.881 / 0.810       -104.1 / -104.4
+ff_hot     0 / 0               0.941 / 0.934       94.2 / 99.0
+fs_hot     24 / 15             0.705 / 0.437       -29.1 / -31.0
+=========  ==================  ==================  ==================
+
+.. image:: eye_2g_off.png
+.. image:: eye_2g_on.png
+
+A one-shot that has fired lets go only when the pad crosses or the main chain
+turns its own device on. At 2 Gb/s a bit can reverse before that: at fs_hot
+the tap NMOS stays on for up to 255 ps while the main pMOS is on, with
+14.8 mA from VDDH through both, and at tt and ff_hot the tap pMOS overlaps
+the main NMOS's turn-on for 70 and 35 ps. PRBS7 at 1 Gb/s shows no such
+overlap at fs_hot or ss_hot (Design failures, section 33). In this release
+the tap meets its 2 Gb/s rows only at tt, sf_cold and ff_hot, with the short
+overlaps above, and at 1 Gb/s it holds every row of the table above.
+
+With the tap off, its devices still load the chain (n1, p1, gp, inp, inn and
+the pad), which costs 13 ps of delay at ss_hot, 85 C, 3.0 V (1108.1 against
+1094.8 ps before the tap, edges bench). The tap is a schematic in this
+release, without the wire loads estimated beside its devices, so every figure
+with the tap on is taken without them.
 
 4 Electrical characteristics
 ============================
@@ -465,8 +548,14 @@ The narrowest eye is at ss_hot, the corner of the slowest edges.
 Every block is drawn by a short script of its own from the kit's PCells, and
 ``layout/leeward_drive.py`` places the four blocks and the decoupling in the
 top cell ``leeward_drive``, with the wires between them drawn point to point
-and the seven ports on metal at the cell's edge. Every cell is DRC clean and
-matches its schematic in LVS (run of section 4). The sizes and the project's
+and the seven ports on metal at the cell's edge. Every cell is DRC clean, and
+every block matches its schematic in LVS (run of section 4). The
+pre-emphasis tap (section 3.4) is not drawn yet: the top cell has neither the
+tap nor an emph_en pin, so the top's LVS and extraction against the top
+netlist fail and stand in the project's pending list until the tap is drawn
+into it. Every figure of section 4 is taken with the four blocks and the
+decoupling extracted and the tap as its schematic, without wire loads; the
+loads estimated beside its devices are not in any figure. The sizes and the project's
 own rule figures (``make rules`` on commit 1f418e4) are given below.
 
 =============  =================  ==========  ======================  ==========================

@@ -289,7 +289,9 @@ project and was run; *waits* names the part that must be built first.
        the static bench at the other VDDL end of each corner.
      - The crossings record, run on a clean clone of commit 184a893. Every
        row held but pad_edge_skew, 30.36 ps at sf, 1.32 V, 3.6 V, 85 C with
-       one seed of 40, which is listed as pending.
+       one seed of 40. With Xn1_n at 2.2 um the same point reads 14.08 ps
+       (dcd bench with that seed, commit ea4d5fc), and the entry is no
+       longer pending.
    * - DR-21
      - The model is compared on the deck it was fitted on.
      - medium
@@ -465,8 +467,12 @@ project and was run; *waits* names the part that must be built first.
        the opposite main turn-on on a 2 Gb/s lone bit.
      - high
      - A kill from an early reversal event, or a self-timed reset. Not built.
-     - Waits. No row measures the dead time over every edge of the 2 Gb/s
-       pattern; listed as pending (tap_reversal_overlap).
+     - Measured, not covered by a row: PRBS7 at 2 Gb/s with the gates
+       written gave up to 255 ps of tap NMOS on with the main pMOS on at
+       fs_hot (14.8 mA from VDDH), 70 ps and 35 ps of the other side's
+       overlap at tt and ff_hot, none at sf_cold, and none at 1 Gb/s at
+       fs_hot and ss_hot (Design failures, section 33). Listed as pending
+       (tap_reversal_overlap).
    * - R6-3
      - The tap's load while off (n1, p1, gp, inp, inn and the pad) costs 13.3
        ps of delay at ss_hot, 85 C, 3.0 V against the ledger's 12 ps, most of
@@ -491,8 +497,10 @@ project and was run; *waits* names the part that must be built first.
        threshold on gp and n1.
      - medium
      - Arm at the off level. Not built; the race is measured instead.
-     - Covered now by break_before_make_emph (46.2 ps at least at -20 C, 3.6 V,
-       before the last change of the tap).
+     - Covered now by break_before_make_emph, 46.2 ps at least (sf_cold,
+       -20 C, 3.6 V, seed 9, CI run on a clean clone of commit 92359b9), and
+       by the break_before_make_emph rows at each corner's worst end of the
+       distortion.
    * - R6-6
      - The bits lost at fs_hot come from the weak and slow P side, whose first
        inverter drove a fanout of 5.

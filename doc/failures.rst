@@ -575,3 +575,38 @@ carry every bit, fs_hot loses 22 and ss_hot, 85 C, 3.0 V loses 38.
   again before the main device turns on, which would add crossings. Each
   edge is now taken as the first crossing after its din edge, of the lowest
   pMOS gate and the highest NMOS gate among the main and tap devices.
+
+32. Function bench run twice
+----------------------------
+
+* The tap's enable was read on the function bench by two ``.meas`` lines in
+  the netlist. With a ``.meas`` line and a ``run`` in the control block,
+  ngspice -b runs the transient a second time after the control block (a
+  five-line RC deck shows two transient solutions with the line and one
+  without). The second run found the co-simulation of the controller spent
+  ("This VVP simulation has already run and can not be reused") and, at tt
+  and ss_hot, stopped in a wait that never ended, while the first run's
+  figures were already written (CI run on a clean clone of commit 92359b9;
+  the five function runs were stopped after 17 minutes). The two
+  measures now stand in the control block after ``run``, so the deck runs
+  once.
+
+33. Tap left on after the data reverses at 2 Gb/s
+-------------------------------------------------
+
+* The review case R6-2 said that a fired one-shot stays on after the data
+  reverses until the pad crosses or the main chain's p1 or n1 releases it.
+  PRBS7 at 2 Gb/s with the tap on and the gate voltages written shows it at
+  fs_hot: after a lone 0, the tap NMOS gate is still above 0.5 V while the
+  main pMOS gate is below VDDH - 0.5 V for up to 255 ps, and VDDH drives
+  14.8 mA through both (18 such edges in 222 bits). The release through p1
+  and the 1 um Xfn_r2 comes about 150 ps after gp has fallen. The same
+  eye has traces that stop at about 1.4 V and 2.35 V for a whole UI; which
+  of the 15 lost bits each overlap costs was not traced. At tt and ff_hot the tap pMOS overlaps n1 low for 70 and 35 ps, at
+  sf_cold not at all, and PRBS7 at 1 Gb/s at fs_hot and ss_hot has no
+  overlap (``signoff sim`` of the eye_2g and eye benches with the gate nodes
+  written, tree of commit 92359b9).
+* A wider Xfn_r2 would load p1, which already carries most of the tap's
+  13 ps tap-off cost, and a VDDL gate cannot release a VDDH domino node. A
+  kill of each one-shot from a VDDH copy of the data's reversal is the next
+  attempt; the overlap stays listed in ``signoff/pending``.

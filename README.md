@@ -3,8 +3,9 @@
 Leeward-drive is a 1.2 V to 3.3 V level-shifting output driver on IHP SG13G2. It takes core-domain NRZ data at
 1 Gb/s and drives a capacitive modulator electrode of 1 pF rail to rail. A return buffer brings the pad back to the
 core domain, and in test mode the driver and return buffer close an inverting ring that a SystemVerilog controller
-counts. Every block is drawn, and the top cell `leeward_drive` (53.44 x 272.43 um, 14,559 um2) carries its own supply
-decoupling.
+counts. A pre-emphasis tap, switched by emph_en, gives each pad edge a second, early start for data rates above
+1 Gb/s. Every block but the tap is drawn, and the top cell `leeward_drive` (53.44 x 272.43 um, 14,559 um2) carries its
+own supply decoupling.
 
 ```
  din ──────> [predriver] ──inp/inn, inp_b/inn_b──> [level_shifter] ──out──> [output_stage] ──┬──> pad (1 pF)
@@ -17,22 +18,23 @@ decoupling.
 ```
 
 The specification's rows are summarised below, each as the worst over the five corners, both ends of temperature and
-VDDH and, where the row has mismatch, 10 fixed seeds, with every block extracted from its layout (CI run on a clean clone of commit 184a893, SIGNOFF PASS for both configurations).
+VDDH and, where the row has mismatch, 10 fixed seeds, with the four blocks and the decoupling each extracted from their
+layouts and the pre-emphasis tap as its schematic (CI run on a clean clone of commit 92359b9; the function row from {FRUN}). The tap's own rows are in section 4.
 
 | Row                                   | Limit            | tt     | Worst  | Worst point                     |
 |---------------------------------------|------------------|--------|--------|---------------------------------|
-| pad 20-80% rise into 1 pF             | at most 300 ps   | 174    | 213    | ss_hot, 85 C, 3.0 V             |
-| pad 80-20% fall into 1 pF             | at most 300 ps   | 160    | 181    | ss_hot, 85 C, 3.0 V             |
-| propagation delay                     | at most 1200 ps  | 857    | 1099   | ss_hot, 85 C, 3.0 V             |
-| duty-cycle distortion, 1010           | at most 60 ps    | 19.8   | 33.5   | sf_cold, 85 C, 3.6 V, seed 7    |
-| PRBS7 eye width at 1 Gb/s             | at least 0.85 UI | 0.986  | 0.975  | sf_cold                         |
-| PRBS7 eye height at 1 Gb/s            | at least 85%     | 99.95  | 99.44  | ss_hot                          |
-| static current, din low or high       | at most 2 uA     |        | 0.267  | ff_hot                          |
-| power, PRBS7 at 1 Gb/s                | at most 14 mW    | 5.02   |        | tt                              |
-| function and test-mode count          | 0 errors         | 0      | 0      | every corner                    |
-| ring cycles in 40 ns                  | at least 8       | 19     | 13     | ss_hot, 85 C                    |
-| ring period against loop delays       | at most 10%      | 0.88   | 1.07   | sf_cold, -20 C                  |
-| model delay against the transistors   | at most 15%      | 0.32   | 0.34   | sf_cold                         |
+| pad 20-80% rise into 1 pF             | at most 300 ps   | 179    | 219    | ss_hot, 85 C, 3.0 V             |
+| pad 80-20% fall into 1 pF             | at most 300 ps   | 164    | 186    | ss_hot, 85 C, 3.0 V             |
+| propagation delay                     | at most 1200 ps  | 860    | 1108   | ss_hot, 85 C, 3.0 V             |
+| duty-cycle distortion, 1010           | at most 60 ps    | 10.9   | 24.2   | sf_cold, 85 C, 3.6 V, seed 7    |
+| PRBS7 eye width at 1 Gb/s             | at least 0.85 UI | 0.994  | 0.982  | sf_cold                         |
+| PRBS7 eye height at 1 Gb/s            | at least 85%     | 99.94  | 99.33  | ss_hot                          |
+| static current, din low or high       | at most 2 uA     |        | 0.269  | ff_hot                          |
+| power, PRBS7 at 1 Gb/s                | at most 14 mW    | 5.14   |        | tt                              |
+| function and test-mode count          | 0 errors         | {F_TT} | {F_W}  | every corner                    |
+| ring cycles in 40 ns                  | at least 8       | 18     | 13     | ss_hot, 85 C                    |
+| ring period against loop delays       | at most 10%      | 0.87   | 1.06   | sf_cold, -20 C                  |
+| model delay against the transistors   | at most 15%      | 1.97   | 2.24   | ff_hot                          |
 | controller bench, reset, timing       | 0 failures, slack at least 0 | | 0.110 ns | hold, fast corner       |
 
 ## 1 Design
@@ -49,6 +51,12 @@ shifter delay. The return buffer is a thick-gate inverter on VDDL, held by a sma
 followed by a core inverter. The decoupling puts 35 pF of sg13_hv MOS capacitance on VDDH and 14 pF of MIM on VDDL,
 each behind a triode NMOS whose channel resistance damps the bond-wire resonance.
 
+The pre-emphasis tap (`circuits/emphasis.spice`) adds a small pMOS and NMOS, 24 um each, at the pad. With emph_en
+high, a domino one-shot on each side fires once the other final device is off (its gate chain's turn-off node), the
+VDDL data says the new bit and the pad is still at the old level, and lets go when the pad has crossed mid-rail or
+the main chain has turned its own device on. Its enable is a static VDDH copy of emph_en from a keeper-held shifter,
+and with emph_en low both one-shots stay precharged and both tap devices off (Leeward-drive datasheet, section 3.4).
+
 The output stage is break-before-make by timing. A pad edge is started by the rising shifter output, while the
 final device that must let go is turned off from the falling output, which comes first. Every device that turns a
 final device off is at full strength, and the first NMOS of the NMOS chain is small, so on a falling pad the final
@@ -62,7 +70,9 @@ ngspice through d_cosim with Icarus.
 
 Each block is drawn by a short script in `layout/` from the kit's PCells, with the kit helpers they share in
 `layout/kit.py`, and `layout/leeward_drive.py` places the four blocks and the decoupling along one axis, draws the
-wires between them point to point and labels the seven ports at the cell's edge. The shifter is mirror-symmetric
+wires between them point to point and labels the seven ports at the cell's edge. The pre-emphasis tap
+(`circuits/emphasis.spice`) is a schematic leaf, its wire loads only estimated in comments beside its devices: it is not drawn yet,
+so the drawn top has no emph_en pin, and the top's LVS and extraction stay in `signoff/pending` until it is. The shifter is mirror-symmetric
 about its centre line, and the predriver's inp and inn drivers are mirrored about its VDDL strap. The sizes and the
 project's own rule figures below are from `make layout` and `make rules` on commit 1f418e4.
 
@@ -98,7 +108,7 @@ The driver is specified over VDDL 1.08 to 1.32 V, VDDH 3.0 to 3.6 V and -20 to 8
 by an sg13_lv inverter of 4 um NMOS and 8 um pMOS through 50 ohm, and the figures hold for that drive. The duty-cycle
 distortion depends on the edge at din: with a 1 um and 2 um inverter instead, the nominal |tpLH - tpHL| grew from
 11.8 to 18.5 ps and the delay from 1100 to 1143 ps (dcd bench at sf_cold, ss_hot, fs_hot and ff_hot and their
-supply and temperature ends, run by hand with the source changed, commit 83ba3d6, before the keepers). A weaker driver is not covered.
+supply and temperature ends, run with the source changed, commit 83ba3d6, before the keepers). A weaker driver is not covered.
 
 VDDL should come up with or before VDDH. Without VDDL the keepers hold the shifter in one of its two full-rail states,
 so exactly one final device is on, no current flows from VDDH to ground and the pad rests at 0 V or at VDDH. The
@@ -119,54 +129,85 @@ apart (own rows node_excursion and device_peak, at most 0.25 V, section 4).
 
 ## 4 Results
 
-The figures come from `signoff run` of both configurations in the run of `.ci/run` on a clean clone of commit 184a893
-on 2026-12-26 with an empty HOME. Both gave SIGNOFF PASS, and the whole of CI took 18 min 17 s on 8 cores. Every row of
-the driver runs with the four blocks and the decoupling each extracted from its layout. Every edge, delay and
-duty-cycle figure is the worst of both ends of temperature and VDDH at each of the five corners, and the figures with
-mismatch are the worst of 10 fixed seeds at each point. The specification's rows are in the table at the top, and the
-datasheet, `doc/datasheet.rst`, gives every row at every corner. The project's own rows are below.
+The figures come from `signoff run` of both configurations in the run of `.ci/run` on a clean clone of commit 92359b9 with an empty HOME, and the function rows from {FRUN}. {VERDICT} The whole of CI took
+{CITIME} on 8 cores, against the 30 minutes the project aims at ({CIWHY}). Every row of the driver runs with the four
+blocks and the decoupling each extracted from its layout and the pre-emphasis tap as its schematic. Every edge, delay
+and duty-cycle figure is the worst of both ends of temperature and VDDH at each of the five corners, and the figures
+with mismatch are the worst of 10 fixed seeds at each point. The specification's rows are in the table at the top,
+and the datasheet, `doc/datasheet.rst`, gives every row at every corner. The project's own rows with the tap off are
+below.
 
 | Own row                                        | Limit            | tt     | Worst  | Worst point                     |
 |------------------------------------------------|------------------|--------|--------|---------------------------------|
-| pad tpLH - tpHL, 10 seeds                      | at most 30 ps    | 19.0   | 27.2   | sf_cold, 85 C, 3.6 V, seed 7    |
-| break-before-make dead time, 10 seeds          | at least 10 ps   | 80.7   | 54.2   | sf_cold, -20 C, 3.6 V, seed 9   |
-| sg13_hv node beyond a rail, 10 seeds           | at most 0.25 V   | 0.173  | 0.207  | ss_hot, -20 C, 3.0 V, seed 5    |
-| voltage across an sg13_hv device less VDDH     | at most 0.25 V   | 0.173  | 0.207  | ss_hot, -20 C, 3.0 V, seed 5    |
-| VDDH droop through the package                 | at most 150 mV   | 75.3   | 88.1   | ff_hot, -20 C, 3.6 V            |
-| ground bounce through the package              | at most 100 mV   | 53.6   | 60.3   | ff_hot, -20 C, 3.6 V            |
-| delay through the package                      | at most 1200 ps  | 856    | 1111   | ss_hot, 85 C, 3.0 V             |
-| duty-cycle distortion through the package      | at most 60 ps    | 9.0    | 16.7   | sf_cold, -20 C, 3.6 V, seed 8   |
-| pad to ret, rise and fall                      | at most 500 ps   |        | 372    | ss_hot, -20 C, fall             |
-| VDDH current with VDDL off, 10 seeds           | at most 2 uA     | 0.0001 | 0.0040 | ff_hot                          |
-| fitted model's own delay                       | at most 1200 ps  | 735    | 1100   | ss_hot                          |
+| pad tpLH - tpHL, 10 seeds                      | at most 30 ps    | 10.0   | 17.8   | sf_cold, 85 C, 3.6 V, seed 7    |
+| break-before-make dead time, 10 seeds          | at least 10 ps   | 74.1   | 46.9   | sf_cold, -20 C, 3.6 V, seed 9   |
+| sg13_hv node beyond a rail, 10 seeds           | at most 0.25 V   | 0.166  | 0.202  | ss_hot, -20 C, 3.0 V, seed 5    |
+| voltage across an sg13_hv device less VDDH     | at most 0.25 V   | 0.170  | 0.202  | ss_hot, -20 C, 3.0 V, seed 5    |
+| VDDH droop through the package                 | at most 150 mV   | 66.9   | 76.8   | ff_hot, -20 C, 3.6 V            |
+| ground bounce through the package (unmet)      | at most 100 mV   | 151.5  | 191.7  | ff_hot, -20 C, 3.6 V            |
+| delay through the package                      | at most 1200 ps  | 864    | 1109   | ss_hot, 85 C, 3.0 V             |
+| duty-cycle distortion through the package      | at most 60 ps    | 14.0   | 30.6   | sf_cold, 85 C, 3.6 V, seed 7    |
+| pad to ret, rise and fall                      | at most 500 ps   |        | 377    | ss_hot, -20 C, fall             |
+| VDDH current with VDDL off, 10 seeds           | at most 2 uA     | 0.0001 | 0.0053 | ff_hot, seed 6                  |
+| wrong bits in the 1 and 1.5 Gb/s eyes          | 0                | 0      | 0      | every corner                    |
+| fitted model's own delay                       | at most 1200 ps  | 722    | 1097   | ss_hot                          |
 
-The package duty-cycle row runs its seeds at each corner's worst end of the nominal sweep. The core configuration,
-`signoff/core.toml`, checks every drawn cell alone and the whole top (SIGNOFF PASS in the same run): DRC and LVS of
-the five blocks and the top, and the rows below, each at every corner and both ends of temperature and VDDH.
+The package rows run the 1 pF on the board behind its 1 nH pad wire, with two VDDH and two ground wires; the ground
+bounce misses its bound at 11 of the 20 points and stands in `signoff/pending` (Leeward-drive datasheet, section 3.3).
+The package duty-cycle row runs its seeds at each corner's worst end of the nominal sweep.
+
+With emph_en high, the same benches give the tap's rows below (datasheet, section 3.4, gives them all).
+
+| Tap row                                        | Limit            | tt     | Worst  | Worst point                     |
+|------------------------------------------------|------------------|--------|--------|---------------------------------|
+{TAPROWS}
+
+At 2 Gb/s the tap carries every bit at tt, sf_cold and ff_hot but not at fs_hot or at ss_hot, 85 C, 3.0 V, where the
+chain's own lag sets the edge; these rows stand in `signoff/pending` after the attempts in `doc/failures.rst`,
+section 30. The PRBS7 eye at 2 Gb/s into 1 pF, each sample compared with the bit sent, with the tap off
+(`signoff sim` of the eye_2g bench with emph = 0 on commit 92359b9) and on (the CI run of commit 92359b9):
+
+| Corner  | Wrong bits of 222, off / on | Width (UI), off / on | Height (% of VDDH), off / on |
+|---------|-----------------------------|----------------------|------------------------------|
+| tt      | 0 / 0                       | 0.936 / 0.932        | 86.4 / 87.6                  |
+| sf_cold | 0 / 0                       | 0.958 / 0.951        | 99.2 / 99.1                  |
+| ss_hot  | 38 / 38                     | 0.881 / 0.810        | -104.1 / -104.4              |
+| ff_hot  | 0 / 0                       | 0.941 / 0.934        | 94.2 / 99.0                  |
+| fs_hot  | 24 / 15                     | 0.705 / 0.437        | -29.1 / -31.0                |
+
+At 2 Gb/s a fired one-shot can stay on after the data reverses: at fs_hot the tap NMOS is on with the main pMOS for up
+to 255 ps (14.8 mA from VDDH), which `signoff/pending` lists; at 1 Gb/s no such overlap was found at fs_hot or ss_hot.
+
+The core configuration, `signoff/core.toml`, checks every drawn cell alone and the whole top: DRC of the five blocks
+and the top, LVS and extraction of the five blocks, and the rows below, each at every corner and both ends of
+temperature and VDDH ({COREVERDICT}). The drawn top has neither the tap nor the emph_en pin yet, so its LVS, its
+extraction, the delay row of the extracted top and the planted open in its ret wire stand in `signoff/pending` until
+the tap is drawn.
 
 | Block row                                      | Limit            | tt     | Worst  | Worst point                     |
 |------------------------------------------------|------------------|--------|--------|---------------------------------|
-| predriver, din to the rising one of inp, inn   | at most 240 ps   | 139    | 215    | ss_hot, 85 C, 3.0 V             |
-| level shifter tpLH into the stage              | at most 420 ps   | 304    | 413    | ss_hot, 85 C, 3.0 V             |
+| predriver, din to the rising one of inp, inn   | at most 240 ps   | 139    | 216    | ss_hot, 85 C, 3.0 V             |
+| level shifter tpLH into the stage              | at most 420 ps   | 304    | 414    | ss_hot, 85 C, 3.0 V             |
 | output stage rise into 1 pF                    | at most 300 ps   | 172    | 210    | ss_hot, 85 C, 3.0 V             |
 | return buffer, pad to ret                      | at most 500 ps   | 190    | 300    | ss_hot, -20 C, 3.6 V            |
 | decoupling on VDDH at 100 MHz                  | at least 34.8 pF | 37.4   | 36.1   | ss_hot, 85 C, 3.0 V             |
-| whole top extracted, delay through the package | at most 1200 ps  | 875    | 1138   | ss_hot, 85 C, 3.0 V             |
 
 The tt column is the worst at tt over the points that the row runs there. The controller's logic bench and reset test
 gave 0 failures and 0 unknown outputs, and its routed layout met setup, hold, pulse width and recovery at the slow and
 fast standard-cell corners with a 0.8 ns ring clock and a 5 % derate (worst slack 0.110 ns, hold at the fast corner),
-with 0 routing violations. The driver's three planted faults (final pMOS width, predriver pMOS width, early window in
-the controller) each fail their row, and the core's two (a shifter drain via and the top's ret wire left out) each
-fail LVS. The crossings of the ranges that no corner reaches, and the other end of VDDL at every corner, are in
-`doc/crossings.rst` (`make crossings` on a clean clone of commit 184a893). Every row held there but the own skew row,
-30.36 ps against 30 ps at sf, VDDL 1.32 V, VDDH 3.6 V, 85 C with one seed of 40, which is listed in `signoff/pending`. The Verilog-A model's PRBS15 eye (`make eye-prbs15`) was run at every corner on commit 39c83aa, before
-the blocks were drawn. On commit 184a893 only tt was rerun, and gave 0.982 UI and 99.3 %.
+with 0 routing violations. The driver's four planted faults (final pMOS width, predriver pMOS width, early window in
+the controller, the tap's pad sensing swapped) each fail their row, and the core's shifter drain via fails LVS. The
+crossings of the ranges that no corner reaches, and the other end of VDDL at every corner, are in
+`doc/crossings.rst` (`make crossings` on a clean clone of commit 184a893, before the tap). Every row held there but
+the own skew row, 30.36 ps against 30 ps at sf, VDDL 1.32 V, VDDH 3.6 V, 85 C with one seed of 40. With the output
+stage's Xn1_n at 2.2 um that point reads 14.08 ps (`signoff sim` of the dcd bench with that seed on the tree of commit
+ea4d5fc); the other crossings were not run again after that change. The Verilog-A model's PRBS15 eye (`make
+eye-prbs15`) was run at every corner on commit 39c83aa, before the blocks were drawn, and at tt alone on commit
+184a893, where it gave 0.982 UI and 99.3 %.
 
-The whole top, extracted with the wiring between its blocks and the package model, takes 1138 ps at ss_hot, 85 C,
-3.0 V, within the plan's 1150 ps target and the 1200 ps limit. On the schematic the same point takes 1164 ps
-(`signoff sim` of the edges bench with `--schematic`, commit 184a893), so the old target of 1100 ps on the schematic,
-which was to leave 100 ps for extraction, is still missed and listed in `signoff/pending`.
+On the schematic, ss_hot, 85 C, 3.0 V takes 1164 ps (`signoff sim` of the edges bench with `--schematic`, commit
+184a893), so the old target of 1100 ps on the schematic, which was to leave 100 ps for extraction, is still missed and
+listed in `signoff/pending`.
 
 ![pad eye at tt](doc/eye_tt.png)
 
