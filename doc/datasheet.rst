@@ -199,7 +199,7 @@ and the duty-cycle distortion is taken at the pad on the board, because that
 is the edge the modulator sees. The figures below are the worst over both ends
 of temperature and VDDH at each corner and, for the seeded row, over 10 seeds
 at the corner's worst end, with the tap off (``signoff run`` of the driver in
-the CI run on a clean clone of commit 92359b9). Section 3.4 gives the same
+the CI run on a clean clone of commit 7ce797f). Section 3.4 gives the same
 rows with the tap on.
 
 ======================================  ========  ======  =======  ======  ======  ======
@@ -257,9 +257,40 @@ high by the core, the keepers hold the enable and VDDH draws at most 2 uA (row
 vddh_current_vddl_off_emph).
 
 The rows below hold the tap on with emph = 1 on the same benches as section
-4, at the same corners, ends and seeds, {RUNTAP}.
+4, at the same corners, ends and seeds, in the CI run on a clean clone of
+commit 7ce797f. The distortion, dead-time and stress rows run their seeds at
+-20 C and 3.6 V, the end of the shortest dead time, and again at each
+corner's worst end of the distortion in the nominal sweep.
 
-{TABLE1}
+==========================================================  =================  ======  ======  =============================
+Row                                                         Limit              tt      Worst   Worst point
+==========================================================  =================  ======  ======  =============================
+propagation delay                                           at most 1200 ps    862     1111    ss_hot, 85 C, 3.0 V
+pad 20-80% rise into 1 pF                                   at most 300 ps     147     221     ss_hot, 85 C, 3.0 V
+pad 80-20% fall into 1 pF                                   at most 300 ps     155     186     ss_hot, 85 C, 3.0 V
+duty-cycle distortion, 10 seeds at each corner's worst end  at most 60 ps      18.5    27.8    ff_hot, 85 C, 3.0 V, seed 6
+duty-cycle distortion, 10 seeds at -20 C, 3.6 V             at most 60 ps      10.5    25.4    ff_hot, -20 C, 3.6 V, seed 6
+break-before-make dead time, 10 seeds                       at least 10 ps     73.3    46.2    sf_cold, -20 C, 3.6 V, seed 9
+sg13_hv node beyond a rail, 10 seeds                        at most 0.25 V     0.162   0.198   ss_hot, -20 C, 3.0 V, seed 5
+voltage across a device less VDDH, 10 seeds                 at most 0.25 V     0.169   0.198   ss_hot, -20 C, 3.0 V, seed 5
+PRBS7 eye width at 1 Gb/s                                   at least 0.85 UI   0.991   0.973   ff_hot
+PRBS7 eye height at 1 Gb/s                                  at least 85 %      99.99   99.65   ss_hot
+wrong bits at 1 Gb/s                                        at most 0 bits     0       0       tt
+static current, din low                                     at most 2 uA               0.272   ff_hot
+static current, din high                                    at most 2 uA               0.262   ff_hot
+power, PRBS7 at 2 Gb/s                                      at most 14 mW      10.96   10.96   tt
+VDDH droop through the package                              at most 150 mV     69.9    98.4    ff_hot, -20 C, 3.6 V
+ground bounce through the package, unmet                    at most 100 mV     148.0   201.3   ff_hot, -20 C, 3.6 V
+delay through the package                                   at most 1200 ps    866     1114    ss_hot, 85 C, 3.0 V
+duty-cycle distortion through the package                   at most 60 ps      22.5    27.0    ff_hot, 85 C, 3.0 V
+the same, 10 seeds at each corner's worst end               at most 60 ps      23.3    29.1    sf_cold, 85 C, 3.0 V, seed 7
+ring cycles in 40 ns                                        at least 8 cycles  19      13      ss_hot, 85 C
+ring period against loop delays                             at most 10 %       0.91    1.07    sf_cold, -20 C
+VDDH current with VDDL off, 10 seeds                        at most 2 uA               0.0054  ff_hot, seed 6
+function and test-mode count, emph_en toggled               at most 0 errors   0       0       every corner
+tap enable 43 ns after emph_en rises                        at least 90 %      100.6   99.7    ss_hot
+tap enable 33 ns after emph_en falls                        at most 10 %       0.0000  0.0000  ff_hot
+==========================================================  =================  ======  ======  =============================
 
 At 2 Gb/s the tap carries every bit at tt, sf_cold and ff_hot and lifts the
 tt eye, but it does not carry a lone bit at fs_hot or at ss_hot, 85 C, 3.0 V,
@@ -272,7 +303,8 @@ compared with the bit sent, and the height is taken between the lowest
 sampled 1 and the highest sampled 0, so it is negative where bits are lost.
 The tap-off figures are from ``signoff sim`` of the eye_2g bench with
 emph = 0 at each corner on commit 92359b9, and the tap-on figures from the
-CI run on a clean clone of the same commit; the plots are the fs_hot runs.
+CI run on a clean clone of commit 7ce797f, the same as in the CI run of
+92359b9 that wrote the tap-on plot; the plots are the fs_hot runs.
 
 =========  ==================  ==================  ==================
 Corner     Wrong bits of 222   Width (UI)          Height (% of VDDH)
@@ -308,7 +340,8 @@ with the tap on is taken without them.
 
 The tables below were written by ``doc/datasheet_tables.py`` from
 ``signoff run`` of both configurations in the CI run on a clean clone of
-commit 184a893 on 2026-12-26. Both gave SIGNOFF PASS. Each
+commit 7ce797f on 2026-12-26. Both gave SIGNOFF OPEN, with every failed item
+in the project's pending list (sections 3.3, 3.4 and 7). Each
 column is the worst value at that corner over both ends of temperature and
 VDDH and, where the row has mismatch, over 10 fixed seeds. The corners are
 given below.
@@ -324,7 +357,9 @@ fs_hot     fs       1.32 V  3.0 V   85 C
 =========  =======  ======  ======  =====
 
 In the Source column, *extracted blocks* means the four blocks and the
-decoupling each extracted from its layout (capacitance only), *extracted
+decoupling each extracted from its layout (capacitance only) and the
+pre-emphasis tap as its schematic, which the sign-off reports as a schematic
+netlist because one leaf is not drawn, *extracted
 cell* one drawn block alone, *extracted top* the whole top cell extracted
 with the wiring between its blocks, *model against extracted blocks* the
 Verilog-A model of section 6 compared with the extracted blocks at the same
@@ -525,9 +560,10 @@ height the gap between the lowest high bit and the highest low bit at the eye
 centre, as a fraction of VDDH. The figures of
 ``make eye-prbs15`` on commit 39c83aa on 2026-12-25, with the core of that
 commit extracted and before the coupling cut and the drawn predriver, return
-buffer and decoupling, are given below. The run took 60 min. On the circuits
-of section 4 only tt was rerun (``make eye-prbs15 MODEL_CORNERS=tt`` on a
-clean clone of commit 184a893), which gave 0.982 UI and 99.3 %.
+buffer and decoupling, are given below. The run took 60 min. On the drawn
+blocks, before the tap, only tt was rerun (``make eye-prbs15
+MODEL_CORNERS=tt`` on a clean clone of commit 184a893), which gave 0.982 UI
+and 99.3 %. It was not rerun with the tap in the netlist.
 
 =========  ========  ==========
 Corner     Width     Height

@@ -215,7 +215,7 @@ come 0.17 um from the guard ring's. Tables with final fingers from 2.0 to
 (``signoff run signoff/core.toml --only drc,lvs`` for each table).
 
 16. Pad driven from both rails at power-up without VDDL
-------------------------------------------------------
+-------------------------------------------------------
 
 With VDDH ramped up in 10 ns while VDDL stayed at 0 V, VDDH drew 17.7 mA and
 the pad sat at 1.26 V (sequence bench, ``signoff sim`` at tt). Neither
@@ -345,7 +345,7 @@ delay is the worse of tpLH and tpHL, 1166 ps before any change.
 -----------------------------------------
 
 rb, the drain of the thick-gate input inverter, dipped 0.36 V under ground at
-the cold corners on a falling pad. Xh_p's channel forms below VDDL - |Vtp| and
+the cold corners on a falling pad. Xh_p's channel forms below VDDL - \|Vtp\| and
 draws its charge from rb after Xh_n has let go. A thin-oxide keeper of
 0.5 um held rb so hard that ret no longer fell at ss, 1.08 V, -20 C. An
 sg13_hv keeper of 0.8/0.45 um, gated by ret, keeps the dip under 0.19 V, and
@@ -610,3 +610,9 @@ carry every bit, fs_hot loses 22 and ss_hot, 85 C, 3.0 V loses 38.
   13 ps tap-off cost, and a VDDL gate cannot release a VDDH domino node. A
   kill of each one-shot from a VDDH copy of the data's reversal is the next
   attempt; the overlap stays listed in ``signoff/pending``.
+* With the bench mended, ``.ci/run`` on a clean clone of commit 7ce797f
+  took 49 min 50 s against the 30 minutes the pre-emphasis issue asks for.
+  The function bench now takes 9 to 13 minutes at each corner, and the
+  driver's 611 ngspice runs come to about 5.4 CPU hours, half of them the
+  tap's rows at the points and seeds the issue names. The miss stands in
+  ``signoff/pending`` (ci_time).

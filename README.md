@@ -19,7 +19,7 @@ own supply decoupling.
 
 The specification's rows are summarised below, each as the worst over the five corners, both ends of temperature and
 VDDH and, where the row has mismatch, 10 fixed seeds, with the four blocks and the decoupling each extracted from their
-layouts and the pre-emphasis tap as its schematic (CI run on a clean clone of commit 92359b9; the function row from {FRUN}). The tap's own rows are in section 4.
+layouts and the pre-emphasis tap as its schematic (CI run on a clean clone of commit 7ce797f). The tap's own rows are in section 4.
 
 | Row                                   | Limit            | tt     | Worst  | Worst point                     |
 |---------------------------------------|------------------|--------|--------|---------------------------------|
@@ -31,7 +31,7 @@ layouts and the pre-emphasis tap as its schematic (CI run on a clean clone of co
 | PRBS7 eye height at 1 Gb/s            | at least 85%     | 99.94  | 99.33  | ss_hot                          |
 | static current, din low or high       | at most 2 uA     |        | 0.269  | ff_hot                          |
 | power, PRBS7 at 1 Gb/s                | at most 14 mW    | 5.14   |        | tt                              |
-| function and test-mode count          | 0 errors         | {F_TT} | {F_W}  | every corner                    |
+| function and test-mode count          | 0 errors         | 0      | 0      | every corner                    |
 | ring cycles in 40 ns                  | at least 8       | 18     | 13     | ss_hot, 85 C                    |
 | ring period against loop delays       | at most 10%      | 0.87   | 1.06   | sf_cold, -20 C                  |
 | model delay against the transistors   | at most 15%      | 1.97   | 2.24   | ff_hot                          |
@@ -129,8 +129,12 @@ apart (own rows node_excursion and device_peak, at most 0.25 V, section 4).
 
 ## 4 Results
 
-The figures come from `signoff run` of both configurations in the run of `.ci/run` on a clean clone of commit 92359b9 with an empty HOME, and the function rows from {FRUN}. {VERDICT} The whole of CI took
-{CITIME} on 8 cores, against the 30 minutes the project aims at ({CIWHY}). Every row of the driver runs with the four
+The figures come from `signoff run` of both configurations in the run of `.ci/run` on a clean clone of commit 7ce797f
+on 2026-12-26 with an empty HOME. Both gave SIGNOFF OPEN: everything that failed stands in `signoff/pending`, with its
+reason. The whole of CI took 49 min 50 s on 8 cores, against the 30 minutes the pre-emphasis issue aims at: the tap's
+rows run the edges, dcd, eye, supply, ring and sequence benches again with emph = 1, the driver's 611 ngspice runs at
+reltol = 1e-4 come to about 5.4 CPU hours, and the function bench, which co-simulates the controller for 470 ns, takes
+9 to 13 minutes at each corner. The miss stands in `signoff/pending`. Every row of the driver runs with the four
 blocks and the decoupling each extracted from its layout and the pre-emphasis tap as its schematic. Every edge, delay
 and duty-cycle figure is the worst of both ends of temperature and VDDH at each of the five corners, and the figures
 with mismatch are the worst of 10 fixed seeds at each point. The specification's rows are in the table at the top,
@@ -156,16 +160,40 @@ The package rows run the 1 pF on the board behind its 1 nH pad wire, with two VD
 bounce misses its bound at 11 of the 20 points and stands in `signoff/pending` (Leeward-drive datasheet, section 3.3).
 The package duty-cycle row runs its seeds at each corner's worst end of the nominal sweep.
 
-With emph_en high, the same benches give the tap's rows below (datasheet, section 3.4, gives them all).
+With emph_en high, the same benches give the tap's rows below (Leeward-drive datasheet, section 3.4, gives them all).
 
 | Tap row                                        | Limit            | tt     | Worst  | Worst point                     |
 |------------------------------------------------|------------------|--------|--------|---------------------------------|
-{TAPROWS}
+| propagation delay                              | at most 1200 ps  | 862    | 1111   | ss_hot, 85 C, 3.0 V             |
+| pad 20-80% rise into 1 pF                      | at most 300 ps   | 147    | 221    | ss_hot, 85 C, 3.0 V             |
+| pad 80-20% fall into 1 pF                      | at most 300 ps   | 155    | 186    | ss_hot, 85 C, 3.0 V             |
+| duty-cycle distortion, seeds, each worst end   | at most 60 ps    | 18.5   | 27.8   | ff_hot, 85 C, 3.0 V, seed 6     |
+| duty-cycle distortion, seeds, -20 C, 3.6 V     | at most 60 ps    | 10.5   | 25.4   | ff_hot, -20 C, 3.6 V, seed 6    |
+| break-before-make dead time, 10 seeds          | at least 10 ps   | 73.3   | 46.2   | sf_cold, -20 C, 3.6 V, seed 9   |
+| sg13_hv node beyond a rail, 10 seeds           | at most 0.25 V   | 0.162  | 0.198  | ss_hot, -20 C, 3.0 V, seed 5    |
+| voltage across a device less VDDH, 10 seeds    | at most 0.25 V   | 0.169  | 0.198  | ss_hot, -20 C, 3.0 V, seed 5    |
+| PRBS7 eye width at 1 Gb/s                      | at least 0.85 UI | 0.991  | 0.973  | ff_hot                          |
+| PRBS7 eye height at 1 Gb/s                     | at least 85 %    | 99.99  | 99.65  | ss_hot                          |
+| wrong bits at 1 Gb/s                           | at most 0 bits   | 0      | 0      | every corner                    |
+| static current, din low                        | at most 2 uA     |        | 0.272  | ff_hot                          |
+| static current, din high                       | at most 2 uA     |        | 0.262  | ff_hot                          |
+| power, PRBS7 at 2 Gb/s                         | at most 14 mW    | 10.96  | 10.96  | tt                              |
+| VDDH droop through the package                 | at most 150 mV   | 69.9   | 98.4   | ff_hot, -20 C, 3.6 V            |
+| ground bounce through the package (unmet)      | at most 100 mV   | 148.0  | 201.3  | ff_hot, -20 C, 3.6 V            |
+| delay through the package                      | at most 1200 ps  | 866    | 1114   | ss_hot, 85 C, 3.0 V             |
+| duty-cycle distortion through the package      | at most 60 ps    | 22.5   | 27.0   | ff_hot, 85 C, 3.0 V             |
+| the same, 10 seeds at each corner's worst end  | at most 60 ps    | 23.3   | 29.1   | sf_cold, 85 C, 3.0 V, seed 7    |
+| ring cycles in 40 ns                           | at least 8       | 19     | 13     | ss_hot, 85 C                    |
+| ring period against loop delays                | at most 10 %     | 0.91   | 1.07   | sf_cold, -20 C                  |
+| VDDH current with VDDL off, 10 seeds           | at most 2 uA     |        | 0.0054 | ff_hot, seed 6                  |
+| function and test-mode count, emph_en toggled  | at most 0 errors | 0      | 0      | every corner                    |
+| tap enable 43 ns after emph_en rises           | at least 90 %    | 100.6  | 99.7   | ss_hot                          |
+| tap enable 33 ns after emph_en falls           | at most 10 %     | 0.0000 | 0.0000 | ff_hot                          |
 
 At 2 Gb/s the tap carries every bit at tt, sf_cold and ff_hot but not at fs_hot or at ss_hot, 85 C, 3.0 V, where the
-chain's own lag sets the edge; these rows stand in `signoff/pending` after the attempts in `doc/failures.rst`,
+chain's own lag sets the edge; these rows stand in `signoff/pending` after the attempts in Design failures,
 section 30. The PRBS7 eye at 2 Gb/s into 1 pF, each sample compared with the bit sent, with the tap off
-(`signoff sim` of the eye_2g bench with emph = 0 on commit 92359b9) and on (the CI run of commit 92359b9):
+(`signoff sim` of the eye_2g bench with emph = 0 on commit 92359b9) and on (the CI run of commit 7ce797f):
 
 | Corner  | Wrong bits of 222, off / on | Width (UI), off / on | Height (% of VDDH), off / on |
 |---------|-----------------------------|----------------------|------------------------------|
@@ -180,7 +208,7 @@ to 255 ps (14.8 mA from VDDH), which `signoff/pending` lists; at 1 Gb/s no such 
 
 The core configuration, `signoff/core.toml`, checks every drawn cell alone and the whole top: DRC of the five blocks
 and the top, LVS and extraction of the five blocks, and the rows below, each at every corner and both ends of
-temperature and VDDH ({COREVERDICT}). The drawn top has neither the tap nor the emph_en pin yet, so its LVS, its
+temperature and VDDH SIGNOFF OPEN in the same run. The drawn top has neither the tap nor the emph_en pin yet, so its LVS, its
 extraction, the delay row of the extracted top and the planted open in its ret wire stand in `signoff/pending` until
 the tap is drawn.
 
