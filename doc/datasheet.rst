@@ -275,7 +275,7 @@ sg13_hv node beyond a rail, 10 seeds                        at most 0.25 V     0
 voltage across a device less VDDH, 10 seeds                 at most 0.25 V     0.169   0.198   ss_hot, -20 C, 3.0 V, seed 5
 PRBS7 eye width at 1 Gb/s                                   at least 0.85 UI   0.991   0.973   ff_hot
 PRBS7 eye height at 1 Gb/s                                  at least 85 %      99.99   99.65   ss_hot
-wrong bits at 1 Gb/s                                        at most 0 bits     0       0       tt
+wrong bits at 1 Gb/s                                        at most 0 bits     0       0       every corner
 static current, din low                                     at most 2 uA               0.272   ff_hot
 static current, din high                                    at most 2 uA               0.262   ff_hot
 power, PRBS7 at 2 Gb/s                                      at most 14 mW      10.96   10.96   tt
@@ -293,7 +293,7 @@ tap enable 33 ns after emph_en falls                        at most 10 %       0
 ==========================================================  =================  ======  ======  =============================
 
 At 2 Gb/s the tap carries every bit at tt, sf_cold and ff_hot and lifts the
-tt eye, but it does not carry a lone bit at fs_hot or at ss_hot, 85 C, 3.0 V,
+eye height at tt and ff_hot, but it does not carry a lone bit at fs_hot or at ss_hot, 85 C, 3.0 V,
 where the chain's own lag sets the edge: the tap fires once the other final
 device is off, within one or two sg13_hv stages of the main turn-on. The 2 Gb/s
 rows at those two corners are unmet and listed in the project's pending list,
@@ -327,7 +327,8 @@ the tap NMOS stays on for up to 255 ps while the main pMOS is on, with
 the main NMOS's turn-on for 70 and 35 ps. PRBS7 at 1 Gb/s shows no such
 overlap at fs_hot or ss_hot (Design failures, section 33). In this release
 the tap meets its 2 Gb/s rows only at tt, sf_cold and ff_hot, with the short
-overlaps above, and at 1 Gb/s it holds every row of the table above.
+overlaps above, and at 1 Gb/s it holds every row of the table above but the
+ground bounce, which misses its bound with the tap off as well (section 3.3).
 
 With the tap off, its devices still load the chain (n1, p1, gp, inp, inn and
 the pad), which costs 13 ps of delay at ss_hot, 85 C, 3.0 V (1108.1 against

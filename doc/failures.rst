@@ -611,7 +611,8 @@ carry every bit, fs_hot loses 22 and ss_hot, 85 C, 3.0 V loses 38.
   kill of each one-shot from a VDDH copy of the data's reversal is the next
   attempt; the overlap stays listed in ``signoff/pending``.
 * With the bench mended, ``.ci/run`` on a clean clone of commit 7ce797f
-  took 49 min 50 s against the 30 minutes the pre-emphasis issue asks for.
+  took 49 min 50 s, and on commit ac87c35 53 min 46 s with the same
+  figures, against the 30 minutes the pre-emphasis issue asks for.
   The function bench now takes 9 to 13 minutes at each corner, and the
   driver's 611 ngspice runs come to about 5.4 CPU hours, half of them the
   tap's rows at the points and seeds the issue names. The miss stands in

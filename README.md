@@ -131,7 +131,7 @@ apart (own rows node_excursion and device_peak, at most 0.25 V, section 4).
 
 The figures come from `signoff run` of both configurations in the run of `.ci/run` on a clean clone of commit 7ce797f
 on 2026-12-26 with an empty HOME. Both gave SIGNOFF OPEN: everything that failed stands in `signoff/pending`, with its
-reason. The whole of CI took 49 min 50 s on 8 cores, against the 30 minutes the pre-emphasis issue aims at: the tap's
+reason. The whole of CI took 49 min 50 s on 8 cores (53 min 46 s and the same figures on commit ac87c35), against the 30 minutes the pre-emphasis issue aims at: the tap's
 rows run the edges, dcd, eye, supply, ring and sequence benches again with emph = 1, the driver's 611 ngspice runs at
 reltol = 1e-4 come to about 5.4 CPU hours, and the function bench, which co-simulates the controller for 470 ns, takes
 9 to 13 minutes at each corner. The miss stands in `signoff/pending`. Every row of the driver runs with the four
