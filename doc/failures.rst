@@ -617,3 +617,13 @@ carry every bit, fs_hot loses 22 and ss_hot, 85 C, 3.0 V loses 38.
   driver's 611 ngspice runs come to about 5.4 CPU hours, half of them the
   tap's rows at the points and seeds the issue names. The miss stands in
   ``signoff/pending`` (ci_time).
+
+34. Planted fault out of step with its line
+-------------------------------------------
+
+* Xp_p's reason in the predriver was rewritten, and the planted fault
+  predriver_driver_width, a patch whose context holds that line, no longer
+  applied: the sign-off's fault check gave an error and ``.ci/run`` on a
+  clean clone of commit 2a34454 ended with SIGNOFF FAIL. The patch now
+  carries the new line; every planted patch applies to the tree (patch
+  --dry-run of each on the next commit).
