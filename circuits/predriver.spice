@@ -45,7 +45,7 @@ Xt_p inn_b vss  sel  vddl sg13_lv_pmos w=8u l=0.13u ng=2 $ always on, passes the
 
 * drivers into the shifter gates
 Xp_n inp inp_b vss  vss  sg13_lv_nmos w=2.4u l=0.3u ng=1 $ slow fall, the shifter pull-down lets go gently; long for mismatch
-Xp_p inp inp_b vddl vddl sg13_lv_pmos w=20u l=0.13u ng=4 $ inp: 40 um pull-down 38-72 fF over the swing, 6 um limiter 12 fF, tap 6-11 fF, drains and wire; fanout 3 from its 27-33 fF on inp_b, where the 4.6 fF MIM from out_n also sits
+Xp_p inp inp_b vddl vddl sg13_lv_pmos w=20u l=0.13u ng=4 $ inp at tt: 40 um pull-down 38-72 fF over the swing, 6 um limiter 12 fF, tap 6-11 fF, drains and wire; fanout 3 from its 27-33 fF on inp_b, where the 4.6 fF MIM from out_n also sits
 Xi_n inn inn_b vss  vss  sg13_lv_nmos w=2.4u l=0.3u ng=1 $ equal to the inp driver
 Xi_p inn inn_b vddl vddl sg13_lv_pmos w=20u l=0.13u ng=4 $ equal to the inp driver
 

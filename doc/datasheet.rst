@@ -331,8 +331,9 @@ overlaps above, and at 1 Gb/s it holds every row of the table above but the
 ground bounce, which misses its bound with the tap off as well (section 3.3).
 
 With the tap off, its devices still load the chain (n1, p1, gp, inp, inn and
-the pad), which costs 13 ps of delay at ss_hot, 85 C, 3.0 V (1108.1 against
-1094.8 ps before the tap, edges bench). The tap is a schematic in this
+the pad), which costs 13 ps of delay at ss_hot, 85 C, 3.0 V (1108 ps in the
+CI run of commit 7ce797f against 1094.8 ps with the edges bench on the tree
+of commit 4224405, before the tap). The tap is a schematic in this
 release, without the wire loads estimated beside its devices, so every figure
 with the tap on is taken without them.
 
