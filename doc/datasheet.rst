@@ -323,8 +323,9 @@ fs_hot     24 / 15             0.705 / 0.437       -29.1 / -31.0
 A one-shot that has fired lets go only when the pad crosses or the main chain
 turns its own device on. At 2 Gb/s a bit can reverse before that: at fs_hot
 the tap NMOS stays on for up to 255 ps while the main pMOS is on, with
-14.8 mA from VDDH through both, and at tt and ff_hot the tap pMOS overlaps
-the main NMOS's turn-on for 70 and 35 ps. PRBS7 at 1 Gb/s shows no such
+14.8 mA from VDDH through both, and at tt and ff_hot the tap pMOS stays on
+for 70 and 35 ps after n1 has fallen below VDDH/2, one inverter before the
+main NMOS's gate, so that figure is an upper bound of the overlap. PRBS7 at 1 Gb/s shows no such
 overlap at fs_hot or ss_hot (Design failures, section 33). In this release
 the tap meets its 2 Gb/s rows only at tt, sf_cold and ff_hot, with the short
 overlaps above, and at 1 Gb/s it holds every row of the table above but the
