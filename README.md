@@ -123,9 +123,11 @@ The SG13G2 Process Specification (sections 2.4 and 2.5) rates sg13_hv devices fo
 least 0.6 um (NMOS) and 0.5 um (pMOS). The level shifter and the output stage use 0.45 um NMOS and 0.40 um pMOS with
 VDDH across them, because the final devices at the rated lengths took the delay at ss, 1.08 V, 3.0 V, 85 C with the
 package model from 1177 to 1219 ps on the schematic (Design failures, section 23). The VDDH range itself reaches
-3.6 V, above that rating at any length, and this stays listed as unmet. The coupling on top of VDDH is bounded: no
-sg13_hv node leaves the rails by more than 0.21 V, and no two terminals of one device are more than VDDH + 0.21 V
-apart (own rows node_excursion and device_peak, at most 0.25 V, section 4).
+3.6 V, above that rating at any length, and this stays listed as unmet. The coupling on top of VDDH is bounded outside
+the tap's series stacks: no sg13_hv node outside them leaves the rails by more than 0.21 V, and no two terminals of
+one device outside them are more than VDDH + 0.21 V apart (own rows node_excursion and device_peak, at most 0.25 V,
+section 4). The series nodes inside the tap's pad sensors and one-shot stacks (ppq and fn2 among them) float while
+both of their devices are off, and the pad's edges drive them beyond this bound; no row takes them.
 
 ## 4 Results
 
