@@ -119,14 +119,19 @@ at that end every sg13_hv device that holds VDDH, the decoupling's MOS
 capacitors included, sees 0.3 V above the rating at any length. This is
 listed as unmet in the pending list of the project.
 
-The coupling on top of the supply is bounded outside the tap's series
-stacks. No sg13_hv node outside them leaves the rails by more than 0.21 V,
-and no two terminals of one sg13_hv device outside them are more than
-VDDH + 0.21 V apart, over every corner, end and seed of the dcd bench (own
-rows node_excursion and device_peak, at most 0.25 V, run of section 4). The
-series nodes inside the tap's pad sensors and one-shot stacks (ppq and fn2
-among them) float while both of their devices are off, and the pad's edges
-drive them beyond this bound; no row takes them.
+The coupling on top of the supply is bounded on the nodes the dcd bench
+takes: the shifter, the gate chains, the pad, the return buffer's input
+inverter and the tap's gate, domino and sensor outputs. None of them leaves
+the rails by more than 0.21 V, and no terminal pair of an sg13_hv device that
+the bench takes is more than VDDH + 0.21 V apart, over every corner, end and
+seed of the dcd bench (own rows node_excursion and device_peak, at most
+0.25 V, run of section 4). The series nodes inside the tap's pad sensors and
+one-shot stacks (ppq and fn2 among them) float while both of their devices
+are off, and the pad's edges drive them beyond this bound; no row takes them,
+and they are listed as unmet in the pending list of the project. The tap's
+enable nodes (enh, enh_b) and the gate-to-drain pairs of its release and
+pad_h devices (Xfn_r1, Xfn_r2, Xfp_r1, Xfp_r2, Xph_p, Xph_n) are not taken
+either.
 
 3.2 Power-up and power-down
 ---------------------------
@@ -402,8 +407,9 @@ inverting ring, and ret clocks ``leeward_test`` as ring_clk. A tester drives
 rst_n low and then high, sets window_len and the two limits, and raises start
 so that the sixth or a later tester_clk edge after rst_n rises is the first to
 see it. The window opens on the first tester_clk edge that sees start high
-(E0) and lasts exactly window_len tester cycles. done rises at E0 + window_len + 4 and holds until the next
-start. count then holds the ring/8 edges in the window modulo 2^16, and pass
+(E0) and lasts exactly window_len tester cycles. done rises at
+E0 + window_len + 4 and holds until the next start. count then holds the
+ring/8 edges in the window modulo 2^16, and pass
 is high when limit_lo ≤ count ≤ limit_hi. A dead or stopped ring gives
 count 0 and done on time, so the tester never waits on the ring.
 

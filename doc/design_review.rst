@@ -513,8 +513,10 @@ project and was run; *waits* names the part that must be built first.
      - high
      - Keepers at 0.5/1 um, which bring it to 0.19 V.
      - Covered now by node_excursion_emph and device_peak_emph with the tap's
-       gate, domino and sensor outputs and the devices on them; the series
-       nodes of its stacks (ppq, pnq, fn1, fn2, fp1, fp2) are not taken.
+       gate, domino and sensor outputs, and the gate-to-drain pairs of its
+       final devices, gate drivers and domino keepers; the series nodes of its
+       stacks (ppq, pnq, fn1, fn2, fp1, fp2) are not taken (pending
+       tap_series_nodes).
    * - R6-8
      - Through the package the tap senses the chip-side pad, which runs ahead
        of the electrode, so the release starts early.

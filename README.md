@@ -123,17 +123,20 @@ The SG13G2 Process Specification (sections 2.4 and 2.5) rates sg13_hv devices fo
 least 0.6 um (NMOS) and 0.5 um (pMOS). The level shifter and the output stage use 0.45 um NMOS and 0.40 um pMOS with
 VDDH across them, because the final devices at the rated lengths took the delay at ss, 1.08 V, 3.0 V, 85 C with the
 package model from 1177 to 1219 ps on the schematic (Design failures, section 23). The VDDH range itself reaches
-3.6 V, above that rating at any length, and this stays listed as unmet. The coupling on top of VDDH is bounded outside
-the tap's series stacks: no sg13_hv node outside them leaves the rails by more than 0.21 V, and no two terminals of
-one device outside them are more than VDDH + 0.21 V apart (own rows node_excursion and device_peak, at most 0.25 V,
-section 4). The series nodes inside the tap's pad sensors and one-shot stacks (ppq and fn2 among them) float while
-both of their devices are off, and the pad's edges drive them beyond this bound; no row takes them.
+3.6 V, above that rating at any length, and this stays listed as unmet. The coupling on top of VDDH is bounded on the
+nodes the dcd bench takes (the shifter, the gate chains, the pad, the return buffer's input inverter and the tap's
+gate, domino and sensor outputs): none leaves the rails by more than 0.21 V, and no terminal pair that the bench takes
+is more than VDDH + 0.21 V apart (own rows node_excursion and device_peak, at most 0.25 V, section 4). The series
+nodes inside the tap's pad sensors and one-shot stacks (ppq and fn2 among them) float while both of their devices are
+off, and the pad's edges drive them beyond this bound; no row takes them, and they stand in `signoff/pending`. The
+tap's enable nodes and the gate-to-drain pairs of its release and pad_h devices are not taken either.
 
 ## 4 Results
 
 The figures come from `signoff run` of both configurations in the run of `.ci/run` on a clean clone of commit 7ce797f
 on 2026-12-26 with an empty HOME. Both gave SIGNOFF OPEN: everything that failed stands in `signoff/pending`, with its
-reason. The whole of CI took 49 min 50 s on 8 cores (53 min 46 s and the same figures on commit ac87c35), against the 30 minutes the pre-emphasis issue aims at: the tap's
+reason. The whole of CI took 49 min 50 s on 8 cores (53 min 46 s on commit ac87c35 and 43 min 59 s on commit 913d43c,
+with the same figures), against the 30 minutes the pre-emphasis issue aims at: the tap's
 rows run the edges, dcd, eye, supply, ring and sequence benches again with emph = 1, the driver's 611 ngspice runs at
 reltol = 1e-4 come to about 5.4 CPU hours, and the function bench, which co-simulates the controller for 470 ns, takes
 9 to 13 minutes at each corner. The miss stands in `signoff/pending`. Every row of the driver runs with the four

@@ -79,8 +79,9 @@ Both sides are reset at once and leave reset synchronously, as the table below g
 | ring   | rst_n & test_en | the second ring_clk edge after both are high |
 
 start must therefore be first seen high on the sixth tester_clk edge after rst_n rises or later, because the
-synchroniser and the conversion register hold the ring's count only from the fifth edge. A start seen on the third to
-fifth edge opens the window on their reset value, and that first count is wrong.
+synchroniser and the conversion register hold the ring's count only from the fifth edge. A start first seen high on
+an earlier edge (held high through reset included) opens the window on the conversion register's reset value of 0, and
+that first count is wrong.
 
 A dead or stopped ring gives a count of 0, and pass is then low whenever limit_lo is above 0. Dropping test_en in the
 window clears the Gray counter. done still rises on time, but the count is then the difference to 0 and pass follows
